@@ -14,8 +14,8 @@ cload vref 0 5p
 * The top is rebuilt here with the error amplifier's output on its own net
 * (vgdrive), so the probe sits between it and every gate load on VG.
 xcore vdd 0 vg va vb vro ib pc pcb vref forvref_core
-xea vdd 0 vb va vgdrive ib t0 t1 t2 pd pdb forvref_ea
-xstart vdd 0 vg pdb forvref_start
+xea vdd 0 vb va vgdrive ib t0 t1 t2 pd pdb kickb forvref_ea
+xstart vdd 0 vg pdb kickb forvref_start
 xpd vdd 0 pd pdb pc pcb vg va vb vro vref forvref_pd
 xfilt 0 vro vref forvref_filt
 cwire_vg vg 0 40f
@@ -27,6 +27,7 @@ cwire_ib ib 0 20f
 cwire_pc pc 0 20f
 cwire_pcb pcb 0 20f
 cwire_pdb pdb 0 30f
+cwire_kickb kickb 0 20f
 
 vprobe vg vgdrive dc 0 ac 0
 iprobe 0 vg dc 0 ac 0

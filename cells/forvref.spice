@@ -1,8 +1,8 @@
 * forvref top level
 .subckt forvref VDD VSS PD T0 T1 T2 VREF
 xcore VDD VSS VG VA VB VRO IB PC PCB VREF forvref_core
-xea VDD VSS VB VA VG IB T0 T1 T2 PD PDB forvref_ea
-xstart VDD VSS VG PDB forvref_start
+xea VDD VSS VB VA VG IB T0 T1 T2 PD PDB KICKB forvref_ea
+xstart VDD VSS VG PDB KICKB forvref_start
 xpd VDD VSS PD PDB PC PCB VG VA VB VRO VREF forvref_pd
 xfilt VSS VRO VREF forvref_filt
 
@@ -16,4 +16,5 @@ cwire_ib IB VSS 20f
 cwire_pc PC VSS 20f
 cwire_pcb PCB VSS 20f
 cwire_pdb PDB VSS 30f
+cwire_kickb KICKB VSS 20f
 .ends

@@ -1,5 +1,5 @@
 * Error amplifier with trimmed input pair
-.subckt forvref_ea VDD VSS INP INN OUT IB T0 T1 T2 PD PDB
+.subckt forvref_ea VDD VSS INP INN OUT IB T0 T1 T2 PD PDB KICKB
 
 * bias
 * 1 uA per unit at gm/ID 18, long L for matching and output resistance

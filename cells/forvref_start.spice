@@ -1,5 +1,5 @@
 * Start-up for the core mirror
-.subckt forvref_start VDD VSS VG PDB
+.subckt forvref_start VDD VSS VG PDB KICKB
 
 * sense copies
 * 0.2 uA and 0.3 uA at tt, long L to track the mirror unit
@@ -38,6 +38,8 @@ XMIN KICK SENSE PDX VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.
 * pull-down
 * Long L limits the pull-down to a few microamps, enough to overcome the EA output.
 XMPD VG KICK PDX VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMKP KICKB KICK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMKN KICKB KICK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XMEN PDX PDB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 .ends forvref_start
