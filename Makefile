@@ -1,11 +1,16 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CODES_LOG := build/signoff/forvref.sim.codes/spec/codes/tt/run.log
+CROSSING_BENCHES := function wake loop codes pd
 
-.PHONY: all test pytest signoff tables clean
+.PHONY: all test pytest signoff tables crossings tc-fine mismatch clean
 
-# whole circuit at tt: supply ramp, a power-down and wake per code, trim table
+# whole circuit at tt: a supply ramp, a power-down and wake per code, the trim table
 all:
-	signoff sim signoff/forvref.toml codes --corner tt
+	signoff sim signoff/forvref.toml codes --corner tt --samples 0
+	$(PYTHON) -m forvref.trim_table $(CODES_LOG)
 
 test: pytest signoff
 
@@ -20,6 +25,17 @@ signoff:
 
 tables:
 	$(PYTHON) scripts/gmid_tables.py --out tables
+
+# outside CI; the results are kept in doc/
+crossings:
+	mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+		signoff sim extra/crossings.toml $$bench | tee build/crossings/$$bench.log || exit 1; \
+	done
+
+tc-fine:
+	mkdir -p build/tc_fine
+	signoff sim extra/tc_fine.toml tc | tee build/tc_fine/tc.log
 
 clean:
 	rm -rf build

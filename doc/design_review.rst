@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, by working concrete cases through it at the
-worst corner. The table keeps each fault that could be shown, how the design answers it and which
-test covers it. "Exists" says whether that test runs in CI today.
+worst corner (rows 1 to 9). The first circuit then missed its untrimmed sigma and failed to start
+under mismatch, so the start-up, the mismatch budget, the loop and the CI time were planned again
+and reviewed a second time (rows 10 to 19). The table keeps each fault that could be shown, how the
+design answers it and which test covers it. "Exists" says whether that test runs in CI today.
 
 .. list-table::
    :header-rows: 1
@@ -99,5 +101,86 @@ test covers it. "Exists" says whether that test runs in CI today.
      - The linear TC as simulated is set near -25 ppm/C, the untrimmed sigma is capped at 3.5 mV
        for the step, and the resistor-corrected box TC is held to 75 ppm/C at the same codes and
        corners as the specification's row.
-     - tc_box_resistor_tc (our own row on the tc bench)
+     - tc_box_resistor_tc (our own row on the tc bench), untrimmed_sigma_cap (our own row on the
+       trim bench)
+     - yes
+   * - 11
+     - The first start-up fails with mismatch. At ss_cold 12 of 40 samples woke near 140 mV, with
+       VA at 0.3 V, VB 12 mV above it and the EA's output device on against the kick. On the ff
+       process at 1.98 V and -20 C the kick and the EA relaxed against each other for the whole
+       run, and at tt the kick chattered for 5 us after a 1 us ramp.
+     - serious
+     - Four rules. R1A is larger than R1B by a fraction epsilon, so the EA pushes toward the working
+       point in the dead zone. KICKB holds the EA's output device off while the kick acts. A gated
+       trickle keeps the comparator's reference alive at zero current. The release sits in a
+       window of about 0.45 to 0.85 of the working current, with hysteresis and a latch that PD and
+       a low VDD arm again.
+     - slow_cold_within_9mv, our start_mismatch_ramp and start_mismatch_wake rows (40 samples at
+       -20 C on ss at 1.5 V and ff at 1.98 V), startup and wake rows, the crossings run
+     - yes
+   * - 12
+     - The untrimmed sigma came out at 8.25 mV because the plan never checked its target against
+       the kit's mismatch coefficients. The lvt PMOS mirror alone gives 6.4 mV.
+     - serious
+     - A mismatch budget by term, each term with the devices it needs, and each term measured by
+       simulation.
+     - trimmed_sigma, sigma_ratio, untrimmed_sigma_cap, the table of terms in doc/mismatch.md
+     - yes
+   * - 13
+     - Two cheaper routes for the output copy do not exist at 1.5 V and -20 C. The standard pfet
+       needs a VSG of 1.475 V at the area that matching needs, which leaves VG at 25 mV, and poly
+       degeneration of the same gain drops 0.71 V on top of a 1.03 V lvt VSG.
+     - serious
+     - The mirror stays lvt, at gm/ID near 4 with about eight times the first cut's area. The lvt
+       model stops at L = 20 um, so each unit is two devices in series.
+     - startup and function rows at ss_cold, untrimmed_sigma_cap
+     - yes
+   * - 14
+     - The larger gates put several pF on VG and 4 to 7 pF on VB. With a 2 uA second stage the
+       output pole falls to about 320 kHz (160 kHz with the precharge copy on) and the VB pole below
+       1 MHz, leaving 16 to 29 degrees at the first cut's crossover.
+     - serious
+     - The loop is designed again from the new capacitances with at least 3 uA in the second stage,
+       the precharge copy is sized for its own landing, and the margin is also shown with PC held on.
+     - loop_phase_margin, our loop_pc_phase_margin row, wake_error
+     - yes
+   * - 15
+     - With the release's lower bound 30% above the end of the dead zone (0.58 of the working
+       current when cold) and its upper bound 15% below the working current, only about 6% is left
+       at -20 C for tracking, mismatch and hysteresis.
+     - serious
+     - The lower bound is where the EA is biased and rule 1 holds, about 0.45 of the working
+       current, which opens the window to about 0.45 to 0.85.
+     - start_mismatch_ramp and start_mismatch_wake, the crossings run
+     - yes
+   * - 16
+     - Moving the readings from 70 to 40 us saves at most 1.75 times, because most time steps sit
+       in the first microseconds of each start, so CI would not reach 30 minutes on 8 cores, which
+       is 120 minutes on 2.
+     - serious
+     - CI is held to 25 minutes on 8 cores, about 200 core-minutes. The README keeps a table of
+       core-minutes per bench from the run's logs, the cuts follow it, and long sweeps are make
+       targets whose results are kept in doc/.
+     - the timed run of .ci/run and the README's table
+     - yes
+   * - 17
+     - The budget took its coefficients from the older model cards (13.9 mV um, 3.47 %um), while
+       ngspice runs the continuous set (10.9 mV um, 4.64 %um).
+     - minor
+     - The budget uses the continuous set.
+     - the table of terms in doc/mismatch.md
+     - yes
+   * - 18
+     - The start-up latch was armed only by PD, but the function bench ramps VDD with PD low.
+     - minor
+     - A low VDD arms the latch as well.
+     - startup row at ramps of 1 and 100 us
+     - yes
+   * - 19
+     - The two kit cards give the poly body different tc1 values (-2.47e-3 and -1.47e-3 per C), so
+       the corrected TC could be 20 ppm/C off.
+     - minor
+     - Both are quoted, and our row uses the continuous card's -2.47e-3 per C, the set that ngspice
+       runs.
+     - tc_box_resistor_tc
      - yes

@@ -1,7 +1,7 @@
 import pytest
 
 from forvref.bench import BenchError
-from forvref.tc_bench import TEMPERATURES, points
+from forvref.tc_bench import TEMPERATURES, points, sweep
 
 
 def log_of(rows):
@@ -23,7 +23,7 @@ def test_reads_the_late_values_in_millivolts():
 def test_unsettled_plain_run_fails():
     rows = good_rows()
     t, a, b, c, d = rows[3]
-    rows[3] = (t, a, b + 1e-4, c, d)  # 100 uV between 70 and 80 us
+    rows[3] = (t, a, b + 1e-4, c, d)  # 100 uV between 30 and 40 us
     with pytest.raises(BenchError, match="not settled"):
         points(log_of(rows))
 
@@ -55,3 +55,28 @@ def test_nan_reading_fails():
     rows[5] = (t, "nan", "nan", c, d)
     with pytest.raises(BenchError):
         points(log_of(rows))
+
+
+def test_sweep_sets_the_temperature_loop(tmp_path):
+    template = tmp_path / "tc.sp"
+    template.write_text("title\nforeach celsius -20 85\n  tran 1u 2u\nend\n.end\n")
+    lines = sweep(template, [-20, -15, 85]).splitlines()
+    assert lines[1] == "foreach celsius -20 -15 85"
+    assert lines[2] == "  tran 1u 2u"
+
+
+def test_sweep_needs_exactly_one_loop(tmp_path):
+    template = tmp_path / "tc.sp"
+    template.write_text("title\n.end\n")
+    with pytest.raises(BenchError, match="found 0"):
+        sweep(template, TEMPERATURES)
+    template.write_text("title\nforeach celsius 1\nforeach celsius 2\n.end\n")
+    with pytest.raises(BenchError, match="found 2"):
+        sweep(template, TEMPERATURES)
+
+
+def test_fine_sweep_needs_every_point():
+    fine = list(range(-20, 86, 5))
+    rows = [(t, 0.6, 0.6, 0.601, 0.601) for t in fine if t != 50]
+    with pytest.raises(BenchError, match=r"\[50\]"):
+        points(log_of(rows), fine)
