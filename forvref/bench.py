@@ -71,9 +71,11 @@ def run(deck, folder, stem):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{stem}.sp"
     path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{stem}.log").write_text(log)
+    # The log is written as ngspice runs, so its creation and last change time the run.
+    log_path = folder / f"{stem}.log"
+    with open(log_path, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    log = log_path.read_text()
     if result.returncode != 0:
         raise BenchError(f"ngspice failed on {path} (exit {result.returncode}):\n{log[-3000:]}")
     return log
