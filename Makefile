@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CODES_LOG := build/signoff/forvref.sim.codes/spec/codes/tt/run.log
 CROSSING_BENCHES := function wake loop codes pd
 
-.PHONY: all test pytest signoff tables crossings tc-fine mismatch clean
+.PHONY: all test pytest signoff tables crossings tc-fine waves clean
 
 # whole circuit at tt: a supply ramp, a power-down and wake per code, the trim table
 all:
@@ -36,6 +36,11 @@ crossings:
 tc-fine:
 	mkdir -p build/tc_fine
 	signoff sim extra/tc_fine.toml tc | tee build/tc_fine/tc.log
+
+waves:
+	signoff sim extra/waves.toml waves
+	$(PYTHON) scripts/plot_waves.py --code 0 --out build/waves/code_000.png
+	$(PYTHON) scripts/plot_waves.py --code 7 --out build/waves/code_111.png
 
 clean:
 	rm -rf build

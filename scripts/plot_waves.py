@@ -1,0 +1,63 @@
+#!/usr/bin/env python3
+"""Plot the start-up and wake waveforms that the waves bench wrote, one column a corner."""
+
+import argparse
+import pathlib
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy  # noqa: E402
+
+COLUMNS = ["time", "vdd", "vg", "kickb", "va", "vb", "vref"]
+ORDER = ["tt", "ss_cold", "ff_hot", "ff_high_cold", "ss_high_hot", "ff_low_hot", "ff_passives_high",
+         "ss_passives_low"]
+
+
+def read(path):
+    data = numpy.loadtxt(path, skiprows=1)
+    if data.ndim != 2 or data.shape[1] != len(COLUMNS):
+        raise ValueError(f"{path}: expected {len(COLUMNS)} columns")
+    return dict(zip(COLUMNS, data.T))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("spec", nargs="?", default="build/signoff/waves.sim.waves/spec/waves")
+    parser.add_argument("--code", default="0")
+    parser.add_argument("--out", default="build/waves/waves.png")
+    args = parser.parse_args()
+
+    runs = pathlib.Path(args.spec).glob(f"*_code_{args.code}/waves.txt")
+    runs = sorted(runs, key=lambda path: (ORDER + [path.parent.name]).index(path.parent.name.split("_code_")[0]))
+    if not runs:
+        sys.exit(f"plot waves: no waves.txt at code {args.code} under {args.spec}")
+    figure, axes = plt.subplots(2, len(runs), figsize=(3.2 * len(runs), 5.5), sharex=True, squeeze=False)
+    for column, path in enumerate(runs):
+        wave = read(path)
+        time = wave["time"] * 1e6
+        top, bottom = axes[0][column], axes[1][column]
+        for name in ("vref", "va", "vb"):
+            top.plot(time, wave[name], label=name.upper(), linewidth=0.8)
+        for name in ("vg", "kickb"):
+            bottom.plot(time, wave[name], label=name.upper(), linewidth=0.8)
+        top.set_title(path.parent.name.replace(f"_code_{args.code}", ""), fontsize=9)
+        bottom.set_xlabel("time (us)")
+        for axis in (top, bottom):
+            axis.grid(True, linewidth=0.3)
+            axis.legend(fontsize=6, loc="lower right")
+    axes[0][0].set_ylabel("V")
+    axes[1][0].set_ylabel("V")
+    figure.suptitle(f"code {int(args.code):03b}: supply ramp of 1 us, power-down from 60 to 100 us, wake at 100 us",
+                    fontsize=10)
+    figure.tight_layout()
+    out = pathlib.Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(out, dpi=90)
+    print(f"wrote {out}")
+
+
+if __name__ == "__main__":
+    main()
