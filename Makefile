@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CODES_LOG := build/signoff/forvref.sim.codes/spec/codes/tt/run.log
 CROSSING_BENCHES := function wake loop codes pd
 
-.PHONY: all test pytest signoff tables crossings tc-fine waves clean
+.PHONY: all test pytest signoff tables crossings tc-fine waves mismatch clean
 
 # whole circuit at tt: a supply ramp, a power-down and wake per code, the trim table
 all:
@@ -41,6 +41,10 @@ waves:
 	signoff sim extra/waves.toml waves
 	$(PYTHON) scripts/plot_waves.py --code 0 --out build/waves/code_000.png
 	$(PYTHON) scripts/plot_waves.py --code 7 --out build/waves/code_111.png
+
+SAMPLES ?= 40
+mismatch:
+	$(PYTHON) scripts/mismatch_terms.py --samples $(SAMPLES) --out build/mismatch
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 forvref loop: core loop gain broken at VG with a Tian probe
 .include cells/forvref.spice
 
-.param code=4
+.param code=4 pc=0
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)}
 
 vsupply vdd 0 {vdd}
@@ -13,7 +13,7 @@ cload vref 0 5p
 
 * The top is rebuilt here with the error amplifier's output on its own net
 * (vgdrive), so the probe sits between it and every gate load on VG.
-xcore vdd 0 vg va vb vro ib pc pcb vref forvref_core
+xcore vdd 0 vg va vb vro ib pccore pcbcore vref forvref_core
 xea vdd 0 vb va vgdrive ib t0 t1 t2 pd pdb kickb forvref_ea
 xstart vdd 0 vg pdb kickb forvref_start
 xpd vdd 0 pd pdb pc pcb vg va vb vro vref forvref_pd
@@ -28,6 +28,15 @@ cwire_pc pc 0 20f
 cwire_pcb pcb 0 20f
 cwire_pdb pdb 0 30f
 cwire_kickb kickb 0 20f
+
+* With pc=1 the precharge window is held open, so the precharge copy loads VG
+* and drives VREF, and the power-down block's own PC and PCB are left on
+* their own nets. A netlist .if breaks the kit's model parameters, so the
+* links are resistors whose values switch with pc.
+rpc_link pc pccore {1 + pc*1e12}
+rpc_hold pccore vdd {1 + (1-pc)*1e12}
+rpcb_link pcb pcbcore {1 + pc*1e12}
+rpcb_hold pcbcore 0 {1 + (1-pc)*1e12}
 
 vprobe vg vgdrive dc 0 ac 0
 iprobe 0 vg dc 0 ac 0

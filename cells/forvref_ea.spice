@@ -1,6 +1,12 @@
 * Error amplifier with trimmed input pair
 .subckt forvref_ea VDD VSS INP INN OUT IB T0 T1 T2 PD PDB KICKB
 
+* trim unit width
+* The step scales with wu: 0.306 mV at the input and 1.75 mV at VREF at tt for
+* wu = 2.02, about n*U_T*0.9*wu/180, where 0.9 is a unit's narrow-width share
+* of current per width. Change the step here.
+.param wu=1.52 au={wu*0.29} pu={2*wu+0.58}
+
 * bias
 * 1 uA per unit at gm/ID 18, long L for matching and output resistance
 xbias IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
@@ -10,29 +16,30 @@ xtail3 tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 p
 xtail4 tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * input pair
-* gm/ID 21 at 2 uA, 376 um^2 for about 0.4 mV offset sigma
-xinn load INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=47 l=8 as=13.63 ad=13.63 ps=94.58 pd=94.58
-xinp stage1 INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=47 l=8 as=13.63 ad=13.63 ps=94.58 pd=94.58
+* 2 uA a side in weak inversion, gm/ID about 24 (gm1 48 uS).
+* 1440 um^2 a device: sqrt(2)*5.456/sqrt(1440) = 0.203 mV offset sigma.
+xinn load INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=180 l=8 as=52.2 ad=52.2 ps=360.58 pd=360.58
+xinp stage1 INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=180 l=8 as=52.2 ad=52.2 ps=360.58 pd=360.58
 
 * The extra 3.5 units on INP are built from unit devices (the half unit is two
-* in series). A unit carries only 45 to 70 % of the main device's current per
-* width, and the ratio moves with corner, so a plain wider INP device would let
-* the centre of the trim range drift by up to 0.7 of a step.
-xinp_unit1 stage1 INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=0.70 l=8 as=0.203 ad=0.203 ps=1.98 pd=1.98
-xinp_unit2 stage1 INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=0.70 l=8 as=0.203 ad=0.203 ps=1.98 pd=1.98
-xinp_unit3 stage1 INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=0.70 l=8 as=0.203 ad=0.203 ps=1.98 pd=1.98
-xinp_half1 stage1 INP half VSS sky130_fd_pr__nfet_01v8_lvt w=0.70 l=8 as=0.203 ad=0.203 ps=1.98 pd=1.98
-xinp_half2 half INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=0.70 l=8 as=0.203 ad=0.203 ps=1.98 pd=1.98
+* in series). A unit carries less current per width than the main device, and
+* the ratio moves with corner, so a plain wider INP device would let the centre
+* of the trim range drift with corner.
+xinp_unit1 stage1 INP tail VSS sky130_fd_pr__nfet_01v8_lvt w={wu} l=8 as={au} ad={au} ps={pu} pd={pu}
+xinp_unit2 stage1 INP tail VSS sky130_fd_pr__nfet_01v8_lvt w={wu} l=8 as={au} ad={au} ps={pu} pd={pu}
+xinp_unit3 stage1 INP tail VSS sky130_fd_pr__nfet_01v8_lvt w={wu} l=8 as={au} ad={au} ps={pu} pd={pu}
+xinp_half1 stage1 INP half VSS sky130_fd_pr__nfet_01v8_lvt w={wu} l=8 as={au} ad={au} ps={pu} pd={pu}
+xinp_half2 half INP tail VSS sky130_fd_pr__nfet_01v8_lvt w={wu} l=8 as={au} ad={au} ps={pu} pd={pu}
 
 * adjustment units
-* W_U = 0.70 gives 0.41 mV per unit at tt with the narrow-width deficit
-xunit0 load gate0 tail VSS sky130_fd_pr__nfet_01v8_lvt w=0.70 l=8 as=0.203 ad=0.203 ps=1.98 pd=1.98
-xunit1a load gate1 tail VSS sky130_fd_pr__nfet_01v8_lvt w=0.70 l=8 as=0.203 ad=0.203 ps=1.98 pd=1.98
-xunit1b load gate1 tail VSS sky130_fd_pr__nfet_01v8_lvt w=0.70 l=8 as=0.203 ad=0.203 ps=1.98 pd=1.98
-xunit2a load gate2 tail VSS sky130_fd_pr__nfet_01v8_lvt w=0.70 l=8 as=0.203 ad=0.203 ps=1.98 pd=1.98
-xunit2b load gate2 tail VSS sky130_fd_pr__nfet_01v8_lvt w=0.70 l=8 as=0.203 ad=0.203 ps=1.98 pd=1.98
-xunit2c load gate2 tail VSS sky130_fd_pr__nfet_01v8_lvt w=0.70 l=8 as=0.203 ad=0.203 ps=1.98 pd=1.98
-xunit2d load gate2 tail VSS sky130_fd_pr__nfet_01v8_lvt w=0.70 l=8 as=0.203 ad=0.203 ps=1.98 pd=1.98
+* 16 um^2 a unit at wu = 2.02: sigma(VT) 1.36 mV, so 3.3 % current error at gm/ID 24
+xunit0 load gate0 tail VSS sky130_fd_pr__nfet_01v8_lvt w={wu} l=8 as={au} ad={au} ps={pu} pd={pu}
+xunit1a load gate1 tail VSS sky130_fd_pr__nfet_01v8_lvt w={wu} l=8 as={au} ad={au} ps={pu} pd={pu}
+xunit1b load gate1 tail VSS sky130_fd_pr__nfet_01v8_lvt w={wu} l=8 as={au} ad={au} ps={pu} pd={pu}
+xunit2a load gate2 tail VSS sky130_fd_pr__nfet_01v8_lvt w={wu} l=8 as={au} ad={au} ps={pu} pd={pu}
+xunit2b load gate2 tail VSS sky130_fd_pr__nfet_01v8_lvt w={wu} l=8 as={au} ad={au} ps={pu} pd={pu}
+xunit2c load gate2 tail VSS sky130_fd_pr__nfet_01v8_lvt w={wu} l=8 as={au} ad={au} ps={pu} pd={pu}
+xunit2d load gate2 tail VSS sky130_fd_pr__nfet_01v8_lvt w={wu} l=8 as={au} ad={au} ps={pu} pd={pu}
 
 * trim switches
 * An idle unit gate is parked at VSS, not at the tail, because an lvt unit at
@@ -57,37 +64,74 @@ xpass2p gate2 T2B INN VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.122 ad=0
 xpark2 gate2 T2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
 * load mirror
-* lvt for headroom at 1.5 V, gm/ID 11 so its mismatch counts half at the input
-xload1 load load VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 as=9.28 ad=9.28 ps=64.58 pd=64.58
-xload2 stage1 load VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=8 as=9.28 ad=9.28 ps=64.58 pd=64.58
+* Two W=13 L=16 in series a side (W/L 0.41, 416 um^2), gm/ID about 4.8 at 2 uA,
+* VSG 0.93 V at tt and 1.03 V at ss, 1.5 V and -20 C. Its offset at the input is
+* sqrt(2)*10.89/sqrt(416)*(4.8/24) = 0.15 mV, and with the pair 0.25 mV in all.
+xload1t loadm load VDD VDD sky130_fd_pr__pfet_01v8_lvt w=13 l=16 as=3.77 ad=3.77 ps=26.58 pd=26.58
+xload1d load load loadm VDD sky130_fd_pr__pfet_01v8_lvt w=13 l=16 as=3.77 ad=3.77 ps=26.58 pd=26.58
+xload2t stage1m load VDD VDD sky130_fd_pr__pfet_01v8_lvt w=13 l=16 as=3.77 ad=3.77 ps=26.58 pd=26.58
+xload2d stage1 load stage1m VDD sky130_fd_pr__pfet_01v8_lvt w=13 l=16 as=3.77 ad=3.77 ps=26.58 pd=26.58
 
 * second stage
-* same W/L and current as the load, so stage1 rests at the load voltage
-xdrive OUT stage1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xsink1 OUT IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xsink2 OUT IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* 3 uA at the load's current density, so stage1 rests at the load voltage and
+* the pair sees equal drain voltages. gm2 is about 14 uS.
+xdrive OUT stage1 drive VDD sky130_fd_pr__pfet_01v8_lvt w=4.9 l=8 as=1.42 ad=1.42 ps=10.38 pd=10.38
+xsink1 OUT IB sink VSS sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xsink2 OUT IB sink VSS sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xsink3 OUT IB sink VSS sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* output hold-off
+* While KICKB is low the sources of the drive and of the sink are open, so VG
+* moves only with the start-up's kick and stays where the kick leaves it, and
+* stage1 is tied to the load's diode node, its own resting level, from which the
+* amplifier takes over. Held at VDD instead, stage1 let the Miller capacitor's
+* plate float down with VG, and the release threw VG to VDD and the core to zero.
+xkickp KICK KICKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xkickn KICK KICKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xhold drive KICK VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xhold_sink sink KICKB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xtie_p stage1 KICKB load VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xtie_n stage1 KICK load VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * compensation
-* The nulling resistor is poly in series with a triode nfet whose gate is at
-* VDD. Poly alone runs against 1/gm2 over the corners (+15 % at ss and -20 C,
-* -15 % at ff and 85 C), and gm2 is only half of gm1 here, so the zero must
-* stay within about 20 % of 1/gm2 or it lands on the crossover. The nfet is
-* 2 um wide because at 1 um its resistance grew with VG at ff_hot until the
-* loop had 17 degrees left.
-xnull_poly comp null VSS sky130_fd_pr__res_xhigh_po w=0.69 l=12
-xnull_mos null VDD OUT VSS sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* 20 pF sets the loop crossover near 0.6 MHz against the 1.7 core gain
-xcomp1 stage1 comp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcomp2 stage1 comp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcomp3 stage1 comp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcomp4 stage1 comp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcomp5 stage1 comp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcomp6 stage1 comp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcomp7 stage1 comp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcomp8 stage1 comp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcomp9 stage1 comp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcomp10 stage1 comp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcomp11 stage1 comp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* Cc about 52 pF (28 units) with gm1 of 48 uS and the core's gain of 0.4 puts
+* the crossover near 45 to 135 kHz, below the core's own phase lag at VB.
+* The nulling resistor is about 125 kohm at tt (1.8/gm2), so its zero sits
+* below the crossover and lifts the phase lost to the output pole (gm2 over
+* 9 pF on VG). Poly alone runs against 1/gm2 over the corners, so part of it is
+* a triode nfet on the stage1 side (gate at VDD), whose resistance rises at
+* ff_hot and falls at ss_cold. Note that this nfet turns off once stage1 comes
+* within a threshold of VDD, which opens the Miller path in large steps.
+xnull_mos stage1 VDD null VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnull_poly null comp VSS sky130_fd_pr__res_xhigh_po w=1 l=40
+xcomp1 comp OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcomp2 comp OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcomp3 comp OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcomp4 comp OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcomp5 comp OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcomp6 comp OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcomp7 comp OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcomp8 comp OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcomp9 comp OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcomp10 comp OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcomp11 comp OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcomp12 comp OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcomp13 comp OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcomp14 comp OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcomp15 comp OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcomp16 comp OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcomp17 comp OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcomp18 comp OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcomp19 comp OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcomp20 comp OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcomp21 comp OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcomp22 comp OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcomp23 comp OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcomp24 comp OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcomp25 comp OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcomp26 comp OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcomp27 comp OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcomp28 comp OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * power down
 xoff_bias IB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42

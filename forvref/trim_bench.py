@@ -21,8 +21,8 @@ def main():
     # all codes at the trim condition
     names = [f"vref_mv_code{code}" for code in range(CODES)]
     deck = compose(ROOT / "benches/codes.sp", ROOT, header, netlist, {"vdd": TRIM_VDD}, TRIM_TEMP)
-    table = simulate(deck, folder, "trim_codes", names)
-    readings = [table[name] for name in names]
+    sweep = simulate(deck, folder, "trim_codes", names)
+    readings = [sweep[name] for name in names]
     code = choose_code(readings)
 
     print("\n".join(table(readings)))

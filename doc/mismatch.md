@@ -1,0 +1,96 @@
+# Mismatch of the untrimmed VREF
+
+The untrimmed VREF of a die moves away from 600 mV through the mismatch of a few device pairs. In
+the Banba core these are the output copy MP_O against MP_A, MP_A against MP_B, the resistor bodies
+and Q1 against Q2. The error amplifier adds its input offset, which reaches VREF multiplied by
+G_os, the gain from an offset between VA and VB to VREF. We keep the untrimmed sigma at tt at or
+below 3.5 mV, so that the trimmed sigma and the end-code TC drift stay inside their rows.
+
+## Terms at tt
+
+The table gives each term as a sigma at VREF at tt, code 100. The first-cut figures are the
+estimates from the first core, which measured 8.25 mV in all. The figures now come from 40
+fixed-seed samples of the current cells, made by `make mismatch` (see below), with the amplifier
+as it stands on this branch.
+
+| term | first cut | now | budget | how it was measured |
+|---|---|---|---|---|
+| MP_O against MP_A | 6.4 mV | 1.30 mV | 1.8 mV | lvt PMOS mismatch alone, VREF times the deviation of I_O/I_A |
+| MP_A against MP_B | about 1.5 mV | 1.70 mV | 0.8 mV | lvt PMOS mismatch alone, deviation of I_B/I_A times -894 mV |
+| amplifier input offset times G_os | 3.2 mV | 3.22 mV | 1.5 mV | every MOS type alone, VB - VA times G_os = 5.62 |
+| R3 body | 2.2 mV | 0.78 mV (0.87 mV) | | resistor mismatch alone, R3 read as V(VRO)/I_O |
+| R0 body | 1.9 mV | 0.64 mV | | sensitivity times the kit's sigma |
+| R1A and R1B bodies | 0.8 mV | 0.29 and 0.93 mV | | sensitivity times the kit's sigma |
+| all resistors | | 1.24 mV (1.45 mV) | 1.5 mV | resistor mismatch alone |
+| Q1 against Q2 | about 0.5 mV | 0.43 mV | 0.5 mV | pnp mismatch alone |
+| total | 8.25 mV | 3.79 mV | 2.9 mV | every coefficient on |
+
+The figures in parentheses are the sensitivity estimates for the same terms. With the amplifier
+at its budget of 1.5 mV, the core's four terms (2.51 mV together) would give about 2.9 mV. With
+the present amplifier the total is 3.79 mV, above the 3.5 mV target, and the amplifier term is
+most of it. Its offset splits into 2.62 mV from the lvt PMOS load and 2.13 mV from the lvt NMOS
+input pair, and the standard devices add 0.04 mV.
+
+The MP_A against MP_B term is twice its budget. The budget took it as the pair's mismatch seen
+through ΔVBE alone, U_T times the current ratio error times G_os, which is about 145 mV per unit
+of I_B/I_A. But with VA and VB held equal by the loop, a current error in branch B lands on Q2
+and R0 as a whole, and Q2 carries only 0.43 of the branch current. The measured sensitivity is
+-894 mV per unit, six times larger. The only cure is mirror area, since the term scales with
+1/sqrt(area). Meeting 0.8 mV would take MP_A and MP_B at about 4.5 times their present 384 um²,
+which the start-up and amplifier sizing do not allow at present. The output copy term came in
+under its budget, so the core's four terms together (2.51 mV) still match the 2.52 mV that the
+budget allots to them.
+
+## Resistor sizes
+
+Each resistor is one res_xhigh_po instance, and its area follows its share of the sigma. The
+sensitivities below are dVREF per unit of dR/R at tt, and the body sigma is 4.64 %um / sqrt(w l).
+
+| resistor | value | w × l (um) | area | body sigma | sensitivity | term |
+|---|---|---|---|---|---|---|
+| R3 | 167.45 kohm | 3.5 × 288.0 | 1009 um² | 0.146 % | +598 mV | 0.87 mV |
+| R0 | 40.67 kohm | 4.4 × 88.1 | 388 um² | 0.235 % | -271 mV | 0.64 mV |
+| R1A | 425.4 kohm | 1.75 × 360.3 | 631 um² | 0.185 % | +155 mV | 0.29 mV |
+| R1B | 407.1 kohm | 1.75 × 344.8 | 603 um² | 0.189 % | -492 mV | 0.93 mV |
+
+R1B is nearly as sensitive as R3, for the same reason as MP_B, so it needs 600 um² where the
+budget assumed 400 um². R1A gets the same width as R1B, so that their 4.5 % offset does not depend
+on the width bias or the heads.
+
+## Method
+
+scripts/mismatch_terms.py writes one short deck per sample. Each deck starts from an operating
+point with nodesets near the working point, runs 10 us of transient and averages VREF, VRO,
+VB - VA and the drain currents of the mirror's units from 5 to 10 us. A supply ramp would be the
+natural start, but the present start-up needs about 70 us to bring the core up after a ramp at
+tt, and the operating point is 20 times faster. A deck that lands away from the working point
+(VREF outside 0.5 to 0.7 V or VB - VA above 50 mV) stops the script.
+
+Each group of samples keeps one device type's mismatch coefficient and sets all the others in
+models_global.spice to zero with a .param placed after the kit's includes. A run with every
+coefficient at zero and mismatch on reads the nominal VREF to the microvolt, which shows that the
+override takes effect. The samples use seeds 1 to N in every group, so each device draws the same
+number in every group, and the groups' errors add up sample by sample to within 13 uV rms of the
+run with every coefficient on.
+
+Within a group, each sample's error is split by what the circuit itself shows.
+
+- The output copy term is VREF times the relative change of I_O/I_A, because VREF = I_O R3.
+- The amplifier term is the change of VB - VA times G_os, because the loop holds VB - VA at the
+  amplifier's own offset. G_os comes from a nominal run with 1 mV in series with the inverting
+  input.
+- The MP_A against MP_B term is the relative change of I_B/I_A times the sensitivity from a
+  nominal run with 0.3 % of the branch current added beside MP_B.
+- The R3 term is VREF times the relative change of V(VRO)/I_O.
+
+In the lvt PMOS group these three terms leave 0.013 mV unexplained. R0, R1A and R1B cannot be read
+apart in a sample, so their terms are each resistor's sensitivity (a nominal run with its length
+1 % longer) times the kit's body sigma for its size. The measured resistor group reads 15 % below
+the sum of these estimates, which is within the scatter of a 40-sample sigma (11 % for one
+standard deviation).
+
+## Running it
+
+`make mismatch` runs 40 samples of every group, about 250 short decks, two ngspice at a time, in
+about a minute. `make mismatch SAMPLES=8` is enough while sizing. The amplifier term will change
+with the new amplifier, so the table is made again after each change to the amplifier or the core.
