@@ -16,7 +16,7 @@ xbench pdctl t0ctl t1ctl t2ctl vdd vref forvref_harness supply={vdd} tramp=1u
 .control
 set num_threads=1
 save v(vref)
-tran 0.1u 335.2u 0 0.2u
+tran 0.1u 335.2u 0 0.2u uic
 let vref_mv = vector(8)
 let code = 0
 while code < 8

@@ -15,7 +15,7 @@ xbench pdctl t0ctl t1ctl t2ctl vdd vref forvref_harness supply={vdd} tramp={tram
 .control
 set num_threads=1
 save v(vref)
-tran 0.1u $&tstop 0 0.2u
+tran 0.1u $&tstop 0 0.2u uic
 let vref_mv = v(vref)[length(v(vref))-1]*1000
 echo "vref_mv = $&vref_mv"
 .endc

@@ -2,7 +2,10 @@
 .subckt forvref_harness pdctl t0ctl t1ctl t2ctl vdd vref supply=1.8 tramp=5u start=0
 
 * supply through its source resistance, ramped from start (held at the
-* supply for benches that begin with an operating point)
+* supply for benches that begin with an operating point). Benches that begin
+* with a ramp from 0 V run their transient with uic, because an operating point
+* at t = 0 can land on a false state of the kit's poly model (a node near
+* -1e9 V), which the ramp then carries along.
 vsupply source 0 dc {supply} pwl(0 {start} {tramp} {supply}) ac 1
 rsupply source vdd 10
 

@@ -15,7 +15,7 @@ xbench pdctl t0ctl t1ctl t2ctl vdd vref forvref_harness supply={vdd}
 .control
 set num_threads=1
 save v(vref) i(v.xbench.vsupply)
-tran 0.1u 200u 0 0.5u
+tran 0.1u 200u 0 0.5u uic
 meas tran current avg i(v.xbench.vsupply) from=180u to=200u
 meas tran awake avg v(vref) from=50u to=60u
 let ipd_na = -1e9*current

@@ -12,7 +12,7 @@ xbench pdctl t0ctl t1ctl t2ctl vdd vref forvref_harness supply={vdd} tramp=1u
 .control
 set num_threads=1
 save v(vref)
-tran 0.1u 95.1u 0 0.2u
+tran 0.1u 95.1u 0 0.2u uic
 meas tran ramp avg v(vref) from=39u to=41u
 meas tran wake avg v(vref) from=94u to=95u
 let vref_ramp_mv = 1000*ramp

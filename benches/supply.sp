@@ -14,7 +14,7 @@ xbench pdctl t0ctl t1ctl t2ctl vdd vref forvref_harness supply={vdd}
 .control
 set num_threads=1
 save v(vref) i(v.xbench.vsupply)
-tran 0.1u 100u 0 0.2u
+tran 0.1u 100u 0 0.2u uic
 meas tran current avg i(v.xbench.vsupply) from=80u to=100u
 meas tran vref avg v(vref) from=80u to=100u
 let idd_ua = -1e6*current

@@ -18,7 +18,7 @@ xbench pdctl t0ctl t1ctl t2ctl vdd vref forvref_harness supply={vdd} tramp=1u
 set num_threads=1
 save v(vref)
 
-* Each point is a supply ramp at its own temperature, read 30 and 40 us later;
+* Each point is a supply ramp at its own temperature, read 50 and 60 us later;
 * the bench fails where the two readings differ by more than 50 uV. An
 * operating point or a DC sweep of temperature can land on a false state of
 * the kit's poly model and was not used. The box needs only the extremes of a
@@ -33,9 +33,9 @@ foreach celsius -20 -5 10 25 40 55 70 85
   alterparam restc=1
   reset
   option temp=$celsius
-  tran 0.2u 40u 0 0.2u
-  meas tran early find v(vref) at=30u
-  meas tran late find v(vref) at=40u
+  tran 0.2u 60u 0 0.2u uic
+  meas tran early find v(vref) at=50u
+  meas tran late find v(vref) at=60u
   set plain_early = "$&early"
   set plain_late = "$&late"
   let scale = 1 + (-1.47e-3 - 5e-7*const.sheet)*($celsius - 25) + 2.7e-6*($celsius - 25)*($celsius - 25)
@@ -44,9 +44,9 @@ foreach celsius -20 -5 10 25 40 55 70 85
   alterparam restc=$scale_value
   reset
   option temp=$celsius
-  tran 0.2u 40u 0 0.2u
-  meas tran early find v(vref) at=30u
-  meas tran late find v(vref) at=40u
+  tran 0.2u 60u 0 0.2u uic
+  meas tran early find v(vref) at=50u
+  meas tran late find v(vref) at=60u
   echo "point $celsius $plain_early $plain_late $&early $&late"
   destroy all
 end

@@ -15,7 +15,7 @@ xbench pdctl t0ctl t1ctl t2ctl vdd vref forvref_harness supply={vdd}
 .control
 set num_threads=1
 save v(vref)
-tran 0.1u 350u 0 0.2u
+tran 0.1u 350u 0 0.2u uic
 meas tran final avg v(vref) from=340u to=350u
 meas tran highest max v(vref) from=130u to=300u
 meas tran lowest min v(vref) from=130u to=300u

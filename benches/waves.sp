@@ -15,7 +15,7 @@ xbench pdctl t0ctl t1ctl t2ctl vdd vref forvref_harness supply={vdd} tramp=1u
 .control
 set num_threads=1
 save v(vref) v(xbench.xdut.vg) v(xbench.xdut.kickb) v(xbench.xdut.va) v(xbench.xdut.vb) v(vdd)
-tran 0.1u 160u 0 0.1u
+tran 0.1u 160u 0 0.1u uic
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(vdd) v(xbench.xdut.vg) v(xbench.xdut.kickb) v(xbench.xdut.va) v(xbench.xdut.vb) v(vref)

@@ -13,12 +13,12 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 POINT = re.compile(r"^point (\S+) (\S+) (\S+) (\S+) (\S+)$")
 SPAN = (-20, 85)
 TEMPERATURES = list(range(SPAN[0], SPAN[1] + 1, 15))
-# VREF must move by less than this between the 30 us and 40 us readings.
+# VREF must move by less than this between the 50 us and 60 us readings.
 SETTLED_MV = 0.05
 
 
 def points(log, temperatures=TEMPERATURES):
-    """Readings at 40 us, in mV, by temperature: (plain, corrected)."""
+    """Readings at 60 us, in mV, by temperature: (plain, corrected)."""
     plain, corrected = {}, {}
     for line in log.splitlines():
         match = POINT.match(line.strip())
@@ -32,7 +32,7 @@ def points(log, temperatures=TEMPERATURES):
         for name, early, late in (("plain", plain_early, plain_late), ("corrected", corr_early, corr_late)):
             if not abs(late - early) < SETTLED_MV:
                 raise BenchError(f"{name} run at {celsius:g} C has not settled: "
-                                 f"{early:.3f} mV at 30 us, {late:.3f} mV at 40 us")
+                                 f"{early:.3f} mV at 50 us, {late:.3f} mV at 60 us")
         plain[celsius], corrected[celsius] = plain_late, corr_late
     missing = [t for t in temperatures if t not in plain]
     if missing:

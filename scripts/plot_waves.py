@@ -23,6 +23,26 @@ def read(path):
     return dict(zip(COLUMNS, data.T))
 
 
+def starts(wave):
+    """For the ramp (0 to 60 us) and the wake (100 to 160 us): KICKB's rising edges, the last
+    release time and the time after it at which VREF enters 1 % of its final value for good."""
+    rows = []
+    for name, first, last in (("ramp", 0.0, 60e-6), ("wake", 100e-6, 160e-6)):
+        inside = (wave["time"] >= first) & (wave["time"] <= last)
+        time, kickb, vref = wave["time"][inside], wave["kickb"][inside], wave["vref"][inside]
+        high = kickb > wave["vdd"][inside] / 2
+        rises = numpy.flatnonzero(~high[:-1] & high[1:]) + 1
+        if len(rises) == 0:
+            rows.append((name, 0, None, None))
+            continue
+        release = time[rises[-1]]
+        final = vref[-1]
+        outside = numpy.flatnonzero(numpy.abs(vref - final) > 0.01 * final)
+        settled = time[outside[-1] + 1] if len(outside) else time[0]
+        rows.append((name, len(rises), release - first, max(settled - release, 0.0)))
+    return rows
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("spec", nargs="?", default="build/signoff/waves.sim.waves/spec/waves")
@@ -44,6 +64,12 @@ def main():
         for name in ("vg", "kickb"):
             bottom.plot(time, wave[name], label=name.upper(), linewidth=0.8)
         top.set_title(path.parent.name.replace(f"_code_{args.code}", ""), fontsize=9)
+        for name, edges, release, settle in starts(wave):
+            if release is None:
+                print(f"{path.parent.name:28s} {name}: KICKB never rose")
+            else:
+                print(f"{path.parent.name:28s} {name}: {edges} KICKB edge(s), released at {release * 1e6:5.2f} us, "
+                      f"VREF within 1 % {settle * 1e6:5.2f} us later")
         bottom.set_xlabel("time (us)")
         for axis in (top, bottom):
             axis.grid(True, linewidth=0.3)

@@ -23,7 +23,7 @@ def test_reads_the_late_values_in_millivolts():
 def test_unsettled_plain_run_fails():
     rows = good_rows()
     t, a, b, c, d = rows[3]
-    rows[3] = (t, a, b + 1e-4, c, d)  # 100 uV between 30 and 40 us
+    rows[3] = (t, a, b + 1e-4, c, d)  # 100 uV between 50 and 60 us
     with pytest.raises(BenchError, match="not settled"):
         points(log_of(rows))
 
