@@ -29,9 +29,9 @@ tables:
 # outside CI; the results are kept in doc/
 crossings:
 	mkdir -p build/crossings
-	@for bench in $(CROSSING_BENCHES); do \
-		signoff sim extra/crossings.toml $$bench | tee build/crossings/$$bench.log || exit 1; \
-	done
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+		signoff sim extra/crossings.toml $$bench | tee build/crossings/$$bench.log || status=1; \
+	done; exit $$status
 
 tc-fine:
 	mkdir -p build/tc_fine

@@ -89,14 +89,26 @@ XMKA VG ARM kick_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 as=0.12 ad=0.12 ps
 XMKB kick_1 ARM kick VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XMKE kick PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
+* top-up during the release hold
+* While KICKB is still low after the release, the same weak kick acts again
+* whenever the sense current drops back below the threshold. Couplings into VG
+* during the hold (the precharge copy's source switching on) otherwise pulled the
+* current back under the point where the amplifier is biased, on the first wake
+* after a power-up in power-down.
+XMKC VG SN top_1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMKD top_1 HOLDB top_2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMKF top_2 ARMB kick VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
 * release hold
-* KICKB rises 0.7 to 1.6 us after the kick has stopped (tt, ss_cold and ff_hot),
-* so VA and VB have charged to the released current before the amplifier is let
-* go. VG stays where the kick left it in the meantime.
+* KICKB rises 2.0 to 3.6 us after the release (ff_hot, tt, ss_cold), so that VA,
+* whose node carries the amplifier's 6 pF input, has charged to where the
+* amplifier's pair is biased before the amplifier is let go. A 1 us hold let the
+* first wake after a power-up in power-down at ss, 1.8 V and 27 C release into a
+* pair that was still off, and the core then crept up from 0.2 V for 30 us.
 XMDP1 hold_1 ARM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XMDP2 HOLD ARM hold_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XMDN HOLD ARM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XCD VSS HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XCD VSS HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=16 as=3.48 ad=3.48 ps=24.58 pd=24.58
 XMHP HOLDB HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XMHN HOLDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 

@@ -224,3 +224,31 @@ starts and 16 wakes), in the integrated netlist.
 8. As 7, with the kick at L = 8: all 16 starts and wakes met, with one kick each and VREF within 1 %
    about 10 to 20 us after the release. This is the design kept.
 
+## Second design: benches
+
+- **False state of the poly model at t = 0.** In the first whole run of the second design, sample 23
+  of the start bench at ss_cold and -20 C read 0.01 mV after the ramp and after the wake. Its deck,
+  rerun with the nodes saved, had E2 (the emitter of Q2 below R0) at -1.17e9 V and VB at 1.4 V at
+  t = 0, before the supply had risen. The operating point that ngspice solves before a transient had
+  landed on the branch of the kit's res_xhigh_po model whose body resistance turns negative at
+  hundreds of volts, and the ramp carried that state along. Every bench that starts from a supply
+  ramp now runs its transient with uic, from all nodes at 0 V, and the same deck then read 600.08
+  and 607.63 mV.
+- **TC readings at 30 and 40 us.** VREF still crept by 0.1 to 0.8 mV between 30 and 40 us after a
+  ramp at every temperature (tt, codes 000 to 111), because the loop's pole-zero doublet from the
+  nulling resistor leaves a slow tail after the start. At 85 C it read 597.27, 598.07 and 598.13 mV
+  at 30, 40 and 60 us and did not move after that. The TC bench reads at 50 and 60 us and still
+  fails where the two readings differ by 50 uV or more.
+
+## Open
+
+- **Start-up settling.** Every start and wake of the waves bench (`make waves`, 8 conditions, codes
+  000 and 111) has one kick, but VREF enters 1 % of its final value 4.5 to 15 us after the release
+  on a wake and 11 to 37 us after it on a 1 us supply ramp, against the 10 us that a clean start
+  allows. The slowest is the ramp on the ff process with high passives. The rows read later than
+  that and are met, but the amplifier's slow first stage (4 uA into 52 pF) sets this, and a faster
+  recovery needs a larger tail current or a smaller Miller capacitor.
+- **Output noise.** The noise bench reads 121 to 124 uVrms over the corners (117 uVrms from the
+  devices and 38 to 43 uVrms from the poly resistors), against the 80 uVrms stretch row. The split
+  is now steady over the corners; the first cut's spread from 3 to 67 uVrms came with its
+  unsettled operating points. The device share was not broken down further.
