@@ -11,6 +11,11 @@ vt1 t1ctl 0 {bit1}
 vt2 t2ctl 0 {bit2}
 xbench pdctl t0ctl t1ctl t2ctl vdd vref forvref_harness supply={vdd} start={vdd}
 
+* The transient operating point can land on a false state of the kit's poly
+* model (Q2's emitter near -1e9 V at ss_cold), so the core's nodes get a guess
+* near the working point.
+.nodeset v(xbench.xdut.xcore.e2)=0.7 v(xbench.xdut.vb)=0.75 v(xbench.xdut.va)=0.75
+
 .control
 set num_threads=1
 * Each operating point comes from a transient with the supplies ramped, as on

@@ -222,7 +222,19 @@ starts and 16 wakes), in the integrated netlist.
 7. Stage1 tied to the load's diode node instead of VDD, drive and sink held, the longer hold: all 16
    met, but the strong kick still took VG to 0.2 V and the recovery took 25 us at tt.
 8. As 7, with the kick at L = 8: all 16 starts and wakes met, with one kick each and VREF within 1 %
-   about 10 to 20 us after the release. This is the design kept.
+   about 10 to 20 us after the release.
+9. The first whole run of that design showed a case that no wake bench had: the first wake after a
+   power-up in power-down. The trim bench powers up with PD high, and on the ss process at 1.8 V
+   and 27 C (the trim condition) code 000, read in that first wake, came out at 211 to 548 mV in 7
+   of 40 samples, and 5.5 mV low at ss_cold in the codes bench. In the first wake the start-up's
+   reference starts from 0 V, the release comes at the same current, and during the 1 us hold VG
+   crept up by 0.1 V (the precharge copy's source switching on couples into VG), so at KICKB the
+   current was back near a third of the working current, VA was still near 0.45 V and the pair was
+   off. A hold three times longer alone made ss_cold worse (184 mV), because VG kept creeping for
+   longer. The kept design adds a top-up to the kick: during the hold the weak kick acts again
+   whenever the sense current drops under the threshold, and the hold lasts 2.0 to 3.6 us. Every
+   sample that had failed then started, and the codes bench's first reading is within 0.1 mV (tt),
+   0.2 mV (ss_cold) and 0.3 mV (ff_hot) of where the steps of the others put it.
 
 ## Second design: benches
 
@@ -234,6 +246,12 @@ starts and 16 wakes), in the integrated netlist.
   hundreds of volts, and the ramp carried that state along. Every bench that starts from a supply
   ramp now runs its transient with uic, from all nodes at 0 V, and the same deck then read 600.08
   and 607.63 mV.
+- **False state of the poly model in the transient operating point.** After the start-up's top-up
+  was added, the psrr and noise benches at ss_cold gave no figure: the operating point that
+  ngspice's optran finds (a 10 us ramp of every source) had VB at 2.9 V, above the 1.5 V supply,
+  and Q2's emitter at the same false state of R0, whatever the optran step or ramp. Both benches now
+  give the core's VA, VB and Q2's emitter a .nodeset near the working point, and read 600.40 mV at
+  ss_cold again. The loop bench, which builds the top level itself, did not meet the state.
 - **TC readings at 30 and 40 us.** VREF still crept by 0.1 to 0.8 mV between 30 and 40 us after a
   ramp at every temperature (tt, codes 000 to 111), because the loop's pole-zero doublet from the
   nulling resistor leaves a slow tail after the start. At 85 C it read 597.27, 598.07 and 598.13 mV
@@ -243,11 +261,15 @@ starts and 16 wakes), in the integrated netlist.
 ## Open
 
 - **Start-up settling.** Every start and wake of the waves bench (`make waves`, 8 conditions, codes
-  000 and 111) has one kick, but VREF enters 1 % of its final value 4.5 to 15 us after the release
-  on a wake and 11 to 37 us after it on a 1 us supply ramp, against the 10 us that a clean start
+  000 and 111) has one kick, and VREF enters 1 % of its final value 3.6 to 11.6 us after the release
+  on a wake, but 8.7 to 34 us after it on a 1 us supply ramp, against the 10 us that a clean start
   allows. The slowest is the ramp on the ff process with high passives. The rows read later than
   that and are met, but the amplifier's slow first stage (4 uA into 52 pF) sets this, and a faster
   recovery needs a larger tail current or a smaller Miller capacitor.
+- **First wake after a power-up.** The first wake after a power-up in power-down still settles more
+  slowly than later ones. 30 to 35 us after it, VREF reads 0.1 to 0.3 mV low at the three corners
+  and up to 0.6 mV low on the ss process at 1.8 V and 27 C (8 trim samples), where the trim reads
+  code 000. A tester that powers the part up in power-down should wake it once before the trim.
 - **Output noise.** The noise bench reads 121 to 124 uVrms over the corners (117 uVrms from the
   devices and 38 to 43 uVrms from the poly resistors), against the 80 uVrms stretch row. The split
   is now steady over the corners; the first cut's spread from 3 to 67 uVrms came with its
