@@ -9,37 +9,38 @@ below 3.5 mV, so that the trimmed sigma and the end-code TC drift stay inside th
 ## Terms at tt
 
 The table gives each term as a sigma at VREF at tt, code 100. The first-cut figures are the
-estimates from the first core, which measured 8.25 mV in all. The figures now come from 40
-fixed-seed samples of the current cells, made by `make mismatch` (see below), with the amplifier
-as it stands on this branch.
+estimates for the first core, which measured 8.25 mV in all. The figures now come from one run of
+`make mismatch` (40 fixed-seed samples a group, see below) on the schematic at commit 0c7fa17, the
+cells that the whole sign-off run of that commit signed.
 
 | term | first cut | now | budget | how it was measured |
 |---|---|---|---|---|
-| MP_O against MP_A | 6.4 mV | 1.30 mV | 1.8 mV | lvt PMOS mismatch alone, VREF times the deviation of I_O/I_A |
+| MP_O against MP_A | 6.4 mV | 1.31 mV | 1.8 mV | lvt PMOS mismatch alone, VREF times the deviation of I_O/I_A |
 | MP_A against MP_B | about 1.5 mV | 1.70 mV | 0.8 mV | lvt PMOS mismatch alone, deviation of I_B/I_A times -894 mV |
-| amplifier input offset times G_os | 3.2 mV | 3.22 mV | 1.5 mV | every MOS type alone, VB - VA times G_os = 5.62 |
-| R3 body | 2.2 mV | 0.78 mV (0.87 mV) | | resistor mismatch alone, R3 read as V(VRO)/I_O |
-| R0 body | 1.9 mV | 0.64 mV | | sensitivity times the kit's sigma |
-| R1A and R1B bodies | 0.8 mV | 0.29 and 0.93 mV | | sensitivity times the kit's sigma |
-| all resistors | | 1.24 mV (1.45 mV) | 1.5 mV | resistor mismatch alone |
+| amplifier input offset times G_os | 3.2 mV | 1.24 mV | 1.5 mV | every MOS type alone, VB - VA times G_os = 5.62 |
+| R3 body | 2.2 mV | 0.77 mV (0.87 mV) | | resistor mismatch alone, R3 read as V(VRO)/I_O |
+| R0 body | 1.9 mV | (0.64 mV) | | sensitivity times the kit's sigma |
+| R1A and R1B bodies | 0.8 mV | (0.29 and 0.93 mV) | | sensitivity times the kit's sigma |
+| all resistors | | 1.43 mV (1.45 mV) | 1.5 mV | resistor mismatch alone |
 | Q1 against Q2 | about 0.5 mV | 0.43 mV | 0.5 mV | pnp mismatch alone |
-| total | 8.25 mV | 3.79 mV | 2.9 mV | every coefficient on |
+| total | 8.25 mV | 2.14 mV | 2.9 mV | every coefficient on |
 
-The figures in parentheses are the sensitivity estimates for the same terms. With the amplifier
-at its budget of 1.5 mV, the core's four terms (2.51 mV together) would give about 2.9 mV. With
-the present amplifier the total is 3.79 mV, above the 3.5 mV target, and the amplifier term is
-most of it. Its offset splits into 2.62 mV from the lvt PMOS load and 2.13 mV from the lvt NMOS
-input pair, and the standard devices add 0.04 mV.
+The figures in parentheses are sensitivity estimates. The amplifier's term splits into 0.63 mV from
+its lvt PMOS load and 1.08 mV from its lvt NMOS input pair, and the standard devices add 0.08 mV.
+The trim bench of the same commit's sign-off run read an untrimmed sigma of 2.16 mV over its own 40
+samples, against the 3.5 mV cap. The CAT step was sized before the last start-up change, from
+2.26 mV in the same script (1.32 mV at VREF, 0.586 of it), and is kept as a design constant: the
+two figures differ by less than the scatter of a 40-sample sigma, because adding devices to the
+start-up changes the order of the mismatch draws.
 
 The MP_A against MP_B term is twice its budget. The budget took it as the pair's mismatch seen
-through ΔVBE alone, U_T times the current ratio error times G_os, which is about 145 mV per unit
-of I_B/I_A. But with VA and VB held equal by the loop, a current error in branch B lands on Q2
-and R0 as a whole, and Q2 carries only 0.43 of the branch current. The measured sensitivity is
--894 mV per unit, six times larger. The only cure is mirror area, since the term scales with
-1/sqrt(area). Meeting 0.8 mV would take MP_A and MP_B at about 4.5 times their present 384 um²,
-which the start-up and amplifier sizing do not allow at present. The output copy term came in
-under its budget, so the core's four terms together (2.51 mV) still match the 2.52 mV that the
-budget allots to them.
+through the change of delta-VBE alone, U_T times the current ratio error times G_os, which is about
+145 mV per unit of I_B/I_A. With VA and VB held equal by the loop, a current error in branch B lands
+on Q2 and R0 as a whole, and Q2 carries only 0.43 of the branch current. The measured sensitivity
+is -894 mV per unit, six times larger. Only mirror area helps, since the term scales with
+1/sqrt(area), and meeting 0.8 mV alone would take MP_A and MP_B at about 4.5 times their present
+384 um² and as much again on VG. The output copy and the amplifier came in under their budgets,
+so the total stays under the budget's 2.9 mV.
 
 ## Resistor sizes
 
@@ -62,8 +63,8 @@ on the width bias or the heads.
 scripts/mismatch_terms.py writes one short deck per sample. Each deck starts from an operating
 point with nodesets near the working point, runs 10 us of transient and averages VREF, VRO,
 VB - VA and the drain currents of the mirror's units from 5 to 10 us. A supply ramp would be the
-natural start, but the present start-up needs about 70 us to bring the core up after a ramp at
-tt, and the operating point is 20 times faster. A deck that lands away from the working point
+natural start, but the operating point is about 20 times faster and lands on the same working
+point. A deck that lands away from the working point
 (VREF outside 0.5 to 0.7 V or VB - VA above 50 mV) stops the script.
 
 Each group of samples keeps one device type's mismatch coefficient and sets all the others in
@@ -92,5 +93,5 @@ standard deviation).
 ## Running it
 
 `make mismatch` runs 40 samples of every group, about 250 short decks, two ngspice at a time, in
-about a minute. `make mismatch SAMPLES=8` is enough while sizing. The amplifier term will change
-with the new amplifier, so the table is made again after each change to the amplifier or the core.
+about a minute and a half. `make mismatch SAMPLES=8` is enough while sizing. The table is made
+again after each change to the amplifier or the core.
