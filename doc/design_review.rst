@@ -23,10 +23,9 @@ design answers it and which test covers it. "Exists" says whether that test runs
        offset picks the sign. The wrong sign latches VREF near 0.24 V. No fixed VA threshold serves
        both -20 C (VA 0.77 V) and 85 C (VA 0.58 V).
      - serious
-     - The start-up senses a copy of the mirror current taken from VG and lets go at about 70% of
-       the nominal branch current. With mismatch this is not enough yet: in the trim bench 12 of
-       40 samples at ss_cold woke near 140 mV, held there by the amplifier against the kick, and
-       the case is open on the pending list.
+     - The start-up senses a copy of the mirror current taken from VG and lets go at 0.55 to 0.77
+       of the working current over the corners and crossings. The first start-up did so too but
+       failed under mismatch, which row 11 answers.
      - startup row (codes 000, 100, 111, ramps of 1 us and 100 us, every corner), wake row, trim
        bench (a wake at every code of 40 samples at tt and ss_cold)
      - yes
