@@ -6,7 +6,6 @@ creation to its last change is that run's time on one core.
 """
 
 import argparse
-import collections
 import pathlib
 import subprocess
 import sys
@@ -56,11 +55,8 @@ def main():
     print("|---|---|---|---|")
     for bench, runs, minutes, longest in rows:
         print(f"| {bench} | {runs} | {minutes:.1f} | {longest} |")
-    total = collections.Counter()
-    for bench, runs, minutes, longest in rows:
-        total["runs"] += runs
-        total["minutes"] += minutes
-    print(f"| all | {total['runs']} | {total['minutes']:.1f} | {max(row[3] for row in rows)} |")
+    runs, minutes, longest = (sum(row[1] for row in rows), sum(row[2] for row in rows), max(row[3] for row in rows))
+    print(f"| all | {runs} | {minutes:.1f} | {longest} |")
 
 
 if __name__ == "__main__":

@@ -66,9 +66,10 @@ only the model's rows open. Trim samples are 40 fixed seeds at tt and at ss_cold
 The planted fault cat_weights (adjustment units wired 1, 4, 2) is caught by trim_monotonic. The loop
 has a DC gain of 70.6 to 73.7 dB and crosses over at 68 to 76 kHz at the three corners.
 
-At tt the eight codes read 594.31, 595.77, 597.11, 598.45, 599.78, 601.10, 602.41 and 603.71 mV (codes bench), so the step is 1.32 mV, 0.586 of the
-2.26 mV untrimmed sigma that the step was sized from (see doc/mismatch.md). The first step reads
-larger because code 000 is read in the first wake after a power-up, which settles more slowly.
+At tt the eight codes read 594.31, 595.77, 597.11, 598.45, 599.78, 601.10, 602.41 and 603.71 mV
+(codes bench), so the step is 1.32 mV, 0.586 of the 2.26 mV untrimmed sigma that the step was sized
+from (see doc/mismatch.md). The first step reads larger because code 000 is read in the first wake
+after a power-up, which settles more slowly.
 
 Outside CI, at the same cells: the crossings of process, supply, temperature and passives are in
 doc/crossings.md (every crossing starts and regulates, and one misses the wake row by 0.05 mV), the
@@ -143,8 +144,10 @@ scripts/core_netlist.py types out cells/forvref_core.spice, whose mirror is rows
 
 The core-minutes come from the ngspice logs of the same run (`python3 scripts/core_minutes.py`):
 each run uses one thread and writes its log as it goes, so the time from the log's creation to its
-last change is that run's time on one core. The planted fault reruns the codes bench at the three corners, 3 runs and 1.2 core-minutes more. The longest single run is a TC run of 16 transients, 39 s of CPU time. The whole `.ci/run` took RESULT_CI on 8
-cores.
+last change is that run's time on one core. The planted fault reruns the codes bench at the three
+corners, 3 runs and 1.2 core-minutes more. The longest single run is a TC run of 16 transients, 39 s
+on one core. The whole `.ci/run` took 6.9 minutes on 8 cores on a clean clone with an empty HOME (at
+commit 338fb05), about 53 core-minutes in all, so a machine with two cores needs about half an hour.
 
 Every bench feeds the pins through 1 kohm and the supply through 10 ohm, and loads VREF with 5 pF.
 Benches that start from a supply ramp run their transient with uic, from all nodes at 0 V, because
