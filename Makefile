@@ -44,7 +44,7 @@ waves:
 
 SAMPLES ?= 40
 mismatch:
-	$(PYTHON) scripts/mismatch_terms.py --samples $(SAMPLES) --out build/mismatch
+	PYTHONPATH=. $(PYTHON) scripts/mismatch_terms.py --samples $(SAMPLES) --out build/mismatch
 
 clean:
 	rm -rf build

@@ -8,7 +8,8 @@ import os
 import pathlib
 import re
 import statistics
-import subprocess
+
+from forvref.bench import run
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
@@ -118,15 +119,11 @@ def deck(seed, kept=None, offset=0.0, resistor=None, extra=0.0, temp=27):
 
 def simulate(job):
     stem, text, folder = job
-    path = folder / f"{stem}.sp"
-    path.write_text(text)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n")
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{stem}.log").write_text(log)
+    log = run(text, folder, stem)
     found = {name: float(value) for name, value in FIGURE.findall(log) if name in FIGURES}
-    if result.returncode != 0 or len(found) != len(FIGURES):
-        raise RuntimeError(f"ngspice failed on {path}")
+    path = folder / f"{stem}.sp"
+    if len(found) != len(FIGURES):
+        raise RuntimeError(f"{path} printed {sorted(found)}, not {sorted(FIGURES)}")
     if not 0.5 < found["vref"] < 0.7 or abs(found["vba"]) > 0.05:
         raise RuntimeError(f"{path} is not at the working point: {found}")
     return stem, found
@@ -144,6 +141,7 @@ def main():
     args = parser.parse_args()
     folder = pathlib.Path(args.out).resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n")
 
     # nominal runs, sensitivities and the override check
     jobs = [("nominal", deck(1), folder),
