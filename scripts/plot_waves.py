@@ -50,8 +50,11 @@ def main():
     parser.add_argument("--out", default="build/waves/waves.png")
     args = parser.parse_args()
 
-    runs = pathlib.Path(args.spec).glob(f"*_code_{args.code}/waves.txt")
-    runs = sorted(runs, key=lambda path: (ORDER + [path.parent.name]).index(path.parent.name.split("_code_")[0]))
+    def place(path):
+        corner = path.parent.name.split("_code_")[0]
+        return ORDER.index(corner) if corner in ORDER else len(ORDER)
+
+    runs = sorted(pathlib.Path(args.spec).glob(f"*_code_{args.code}/waves.txt"), key=place)
     if not runs:
         sys.exit(f"plot waves: no waves.txt at code {args.code} under {args.spec}")
     figure, axes = plt.subplots(2, len(runs), figsize=(3.2 * len(runs), 5.5), sharex=True, squeeze=False)
