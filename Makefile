@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CODES_LOG := build/signoff/forvref.sim.codes/spec/codes/tt/run.log
 CROSSING_BENCHES := function wake loop codes pd
 
-.PHONY: all test pytest signoff tables crossings tc-fine waves mismatch clean
+.PHONY: all test pytest layout layout-plot signoff tables crossings tc-fine waves mismatch clean
 
 # whole circuit at tt: a supply ramp, a power-down and wake per code, the trim table
 all:
@@ -17,7 +17,14 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# the drawn error amplifier; its GDS stays under build/
+layout:
+	$(PYTHON) layout/forvref_ea.py
+
+layout-plot: layout
+	$(PYTHON) scripts/plot_layout.py build/gds/forvref_ea.gds --out doc/ea_layout.png
+
+signoff: layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -27,17 +34,17 @@ tables:
 	$(PYTHON) scripts/gmid_tables.py --out tables
 
 # outside CI; the results are kept in doc/
-crossings:
+crossings: layout
 	mkdir -p build/crossings
 	@status=0; for bench in $(CROSSING_BENCHES); do \
 		signoff sim extra/crossings.toml $$bench | tee build/crossings/$$bench.log || status=1; \
 	done; exit $$status
 
-tc-fine:
+tc-fine: layout
 	mkdir -p build/tc_fine
 	signoff sim extra/tc_fine.toml tc | tee build/tc_fine/tc.log
 
-waves:
+waves: layout
 	signoff sim extra/waves.toml waves
 	$(PYTHON) scripts/plot_waves.py --code 0 --out build/waves/code_000.png
 	$(PYTHON) scripts/plot_waves.py --code 7 --out build/waves/code_111.png

@@ -258,14 +258,34 @@ starts and 16 wakes), in the integrated netlist.
   at 30, 40 and 60 us and did not move after that. The TC bench reads at 50 and 60 us and still
   fails where the two readings differ by 50 uV or more.
 
+## Layout: error amplifier
+
+The checks below are those of `signoff run signoff/forvref_ea.toml` (Magic's and KLayout's DRC,
+Magic's extraction and netgen's LVS) on the GDS that layout/forvref_ea.py writes.
+
+- **Empty device cells.** The first call of the kit's Magic generator, `magic::gencell` in a batch
+  run, put the device in a subcell of a window that did not exist and wrote an empty GDS. The script
+  now loads a cell, sets a box at the origin and calls the device's own draw procedure.
+- **Resistor without terminals.** The xhigh_po generator with `vias 0` drew its heads in li1 only,
+  so the script found no met1 to drop from. The option was removed and the heads come with met1.
+- **Latch-up distance.** With taps only in the ring around each group of rows, Magic reported 76
+  n-diffusions farther than 15 um from a p-tap (LU.2) and 10 p-diffusions from an n-tap (LU.3); the
+  CAT rows are about 125 um long. A tap strip now runs under every row's channel and joins the ring
+  at both ends.
+- **Metal 2 spacing at a spine.** One via2 pad, 0.5 um square on a 0.32 um bus, came within 0.14 um
+  of the next bus (met2.2). The pad's metal 2 is now as wide as the bus.
+- **Planted fault no longer caught.** Once the EA had its layout key, cat_weights patched only the
+  schematic, which no bench simulated, so trim_monotonic still passed. The layout takes its nets from
+  the schematic, so the fault now draws the EA again before the run and is caught.
+
 ## Open
 
 - **Start-up settling.** Every start and wake of the waves bench (`make waves`, 8 conditions, codes
-  000 and 111) has one kick, and VREF enters 1 % of its final value 3.6 to 11.6 us after the release
-  on a wake, but 8.7 to 34 us after it on a 1 us supply ramp, against the 10 us that a clean start
-  allows. The slowest is the ramp on the ff process with high passives. The rows read later than
-  that and are met, but the amplifier's slow first stage (4 uA into 52 pF) sets this, and a faster
-  recovery needs a larger tail current or a smaller Miller capacitor.
+  000 and 111, with the extracted EA) has one kick, and VREF enters 1 % of its final value 4.6 to
+  12.2 us after the release on a wake, but 9.1 to 36.4 us after it on a 1 us supply ramp, against the
+  10 us that a clean start allows. The slowest is the ramp on the ff process with high passives.
+  The rows read later than that and are met, but the amplifier's slow first stage (4 uA into 52 pF)
+  sets this, and a faster recovery needs a larger tail current or a smaller Miller capacitor.
 - **First wake after a power-up.** The first wake after a power-up in power-down still settles more
   slowly than later ones. 30 to 35 us after it, VREF reads 0.1 to 0.3 mV low at the three corners
   and up to 0.6 mV low on the ss process at 1.8 V and 27 C (8 trim samples), where the trim reads
