@@ -277,6 +277,15 @@ Magic's extraction and netgen's LVS) on the GDS that layout/forvref_ea.py writes
 - **Planted fault no longer caught.** Once the EA had its layout key, cat_weights patched only the
   schematic, which no bench simulated, so trim_monotonic still passed. The layout takes its nets from
   the schematic, so the fault now draws the EA again before the run and is caught.
+- **Phase margin lost at two crossings.** On the extracted EA (`make crossings` at f979db0) the
+  margin fell from 54.1 to 46.5 degrees on the fast process with high passives and from 45.7 to
+  44.9 degrees on the slow process with low passives, and the wake error at the fast crossing rose
+  from 0.65 to 1.12 mV. Taking the wiring capacitance off one net at a time showed that stage1's
+  244 fF sets it (58.6 degrees without it). Two changes were tried in that run's setting. A nulling
+  poly of l = 30 instead of 40 gave 58 to 61 degrees at the fast crossing but 18 to 23 degrees at
+  the slow one and 42.7 degrees at ss_cold. A bus pitch of 1.0 um instead of 0.6 um cut stage1's
+  wiring to 209 fF and moved the margins by less than 1.5 degrees. Neither was kept. The sign-off
+  corners keep 68 degrees or more, and the two crossings stay open in signoff/pending.
 
 ## Open
 
