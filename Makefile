@@ -8,7 +8,7 @@ CROSSING_BENCHES := function wake loop codes pd
 .PHONY: all test pytest layout layout-plot signoff tables crossings tc-fine waves mismatch clean
 
 # whole circuit at tt: a supply ramp, a power-down and wake per code, the trim table
-all:
+all: layout
 	signoff sim signoff/forvref.toml codes --corner tt --samples 0
 	$(PYTHON) -m forvref.trim_table $(CODES_LOG)
 

@@ -1,6 +1,7 @@
 """Layout of forvref_ea: kit devices in rows, met1 drops to met2 buses, met3 spines."""
 import argparse
 import math
+import os
 import pathlib
 import re
 import subprocess
@@ -158,13 +159,15 @@ def generate(slots, caps, workdir):
         cells[key] = name
         device = model
         options = f"w {width:.4f} l {length} nf 1 m 1 guard 0 topc 1 botc 0 full_metal 1"
+        # The kit generates xhigh_po only at fixed widths, but the 0.35 um procedure
+        # draws any w, and Magic extracts the body as res_xhigh_po with its w and l.
         if "res_xhigh_po" in model:
             device = "sky130_fd_pr__res_xhigh_po_0p35"
             options = f"w {width:.4f} l {length} guard 0 full_metal 1"
         lines += [f"load {name} -silent", "box 0 0 0 0",
                   f"sky130::{device}_draw [dict merge [sky130::{device}_defaults] {{{options}}}]",
                   f"gds write {workdir / name}.gds"]
-    (cap_nets, cap_w, cap_l) = caps[0]
+    _, cap_w, cap_l = caps[0]
     columns = 4
     rows = len(caps) // columns
     if rows * columns != len(caps) or any(c[1:] != (cap_w, cap_l) for c in caps):
@@ -175,8 +178,9 @@ def generate(slots, caps, workdir):
               f"gds write {workdir / 'capacitor'}.gds", "quit -noprompt"]
     script = workdir / "devices.tcl"
     script.write_text("\n".join(lines) + "\n")
-    rc = pathlib.Path(subprocess.check_output(["sh", "-c", "echo $PDK_ROOT"], text=True).strip())
-    rc = rc / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    if "PDK_ROOT" not in os.environ:
+        sys.exit("forvref_ea layout: PDK_ROOT is not set")
+    rc = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
     result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
                             cwd=workdir, capture_output=True, text=True, timeout=600)
     if result.returncode != 0 or not (workdir / "capacitor.gds").exists():
@@ -338,7 +342,7 @@ def build(out, workdir):
                 lay.rect(LICON, a + 0.215, v, a + 0.385, v + 0.17)
         rail = "VSS" if well == "p" else "VDD"
         track_y = channels[first][("down", rail)]
-        lo, hi = spans[(first, "down", rail)]
+        _, hi = spans[(first, "down", rail)]
         spans[(first, "down", rail)] = (x0 + RING_W / 2, hi)
         lay.mcon(x0 + RING_W / 2, track_y)
         lay.via1(x0 + RING_W / 2, track_y)

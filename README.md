@@ -38,42 +38,82 @@ the mirror current passes a VBE/R threshold, and stays released until PD rises o
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from one run of
-`signoff run signoff/forvref.toml` on 2026-12-25 at commit 4f80797, which ended SIGNOFF OPEN with
-only the model's rows open. Trim samples are 40 fixed seeds at tt and at ss_cold.
+Every figure below comes from the extracted error amplifier, with the core, start-up, power-down
+network and filter as schematics. They are from one run of `.ci/run` on a clean clone with an empty
+HOME at commit 1adc003 on 2026-12-25, in which `signoff run signoff/forvref.toml` ended SIGNOFF OPEN
+with only the model's rows open and `signoff run signoff/forvref_ea.toml` ended SIGNOFF PASS. The
+schematic column gives the same row from the whole run at commit 4f80797, before the EA was drawn.
+Trim samples are 40 fixed seeds at tt and at ss_cold.
 
-| row | limit | figure | where |
-|---|---|---|---|
-| function_typical (VREF, code 100, ramps of 1 us and 100 us) | 594 to 606 mV | 599.77 mV | tt |
-| startup (codes 000, 100, 111, both ramps) | 570 to 630 mV | 591.01 to 603.70 mV | all three corners |
-| trimmed_sigma (40 samples) | at most 2.0 mV | 0.385 mV | tt |
-| untrimmed_sigma (code 100, the same 40 samples) | reported; our cap 3.5 mV | 2.169 mV | tt |
-| sigma_ratio (goal) | at most 0.40 | 0.177 | tt |
-| slow_cold_within_9mv (40 samples) | at least 0.95 | 1.00 (40 of 40) | ss_cold |
-| tc_box (codes 000, 011, 100, 111) | at most 75 ppm/C | 13.5 to 57.0 ppm/C (worst ss_cold, code 000) | all three corners |
-| tc_box_resistor_tc (our row, poly TC put back) | at most 75 ppm/C | 8.6 to 49.1 ppm/C (worst tt, code 111) | all three corners |
-| supply_current | at most 24 uA | 18.34 uA | tt |
-| pd_current | at most 100 nA | 2.43 nA | ff_hot |
-| wake_error (codes 000, 100, 111) | at most 0.6 mV | 0.018 (tt), 0.307 (ss_cold), 0.022 mV (ff_hot) | |
-| loop_phase_margin (codes 000, 100, 111) | at least 45 deg | 78.8 (tt), 71.0 (ss_cold), 89.8 deg (ff_hot) | |
-| loop_pc_phase_margin (our row, PC held on) | at least 45 deg | 77.3 (tt), 69.5 (ss_cold), 88.1 deg (ff_hot) | |
-| start_mismatch_ramp, start_mismatch_wake (our rows, 40 samples at -20 C) | 570 to 630 mV | 589.4 to 600.7 mV after the ramp, 598.3 to 608.0 mV after the wake | ss at 1.5 V, ff at 1.98 V |
-| trim_monotonic (smallest rising step) | at least 0.1 mV | 1.30 (tt), 1.03 (ss_cold), 1.66 mV (ff_hot) | |
-| psrr_10k (stretch) | at least 40 dB | 52.5 (tt), 43.9 (ss_cold), 50.7 dB (ff_hot) | |
-| noise, 10 Hz to 100 kHz (stretch) | at most 80 uVrms | 124.4 (tt), 122.3 (ss_cold), 123.7 uVrms (ff_hot), missed | |
-| model_sigma, model_agreement, model_yield | | not built | |
+| row | limit | extracted EA | schematic | where |
+|---|---|---|---|---|
+| function_typical (VREF, code 100, ramps of 1 us and 100 us) | 594 to 606 mV | 599.76 mV | 599.77 mV | tt |
+| startup (codes 000, 100, 111, both ramps) | 570 to 630 mV | 591.01 to 603.73 mV | 591.01 to 603.70 mV | all three corners |
+| trimmed_sigma (40 samples) | at most 2.0 mV | 0.373 mV | 0.385 mV | tt |
+| untrimmed_sigma (code 100, the same 40 samples) | reported; our cap 3.5 mV | 2.246 mV | 2.169 mV | tt |
+| sigma_ratio (goal) | at most 0.40 | 0.166 | 0.177 | tt |
+| slow_cold_within_9mv (40 samples) | at least 0.95 | 1.00 (40 of 40) | 1.00 | ss_cold |
+| tc_box (codes 000, 011, 100, 111) | at most 75 ppm/C | 13.4 to 57.1 ppm/C (worst ss_cold, code 000) | 13.5 to 57.0 ppm/C | all three corners |
+| tc_box_resistor_tc (our row, poly TC put back) | at most 75 ppm/C | 8.5 to 49.2 ppm/C (worst tt, code 111) | 8.6 to 49.1 ppm/C | all three corners |
+| supply_current | at most 24 uA | 18.34 uA | 18.34 uA | tt |
+| pd_current | at most 100 nA | 2.49 nA | 2.43 nA | ff_hot |
+| wake_error (codes 000, 100, 111) | at most 0.6 mV | 0.030 (tt), 0.382 (ss_cold), 0.041 mV (ff_hot) | 0.018, 0.307, 0.022 mV | |
+| loop_phase_margin (codes 000, 100, 111) | at least 45 deg | 77.6 (tt), 69.4 (ss_cold), 88.5 deg (ff_hot) | 78.8, 71.0, 89.8 deg | |
+| loop_pc_phase_margin (our row, PC held on) | at least 45 deg | 76.0 (tt), 68.2 (ss_cold), 86.9 deg (ff_hot) | 77.3, 69.5, 88.1 deg | |
+| start_mismatch_ramp, start_mismatch_wake (our rows, 40 samples at -20 C) | 570 to 630 mV | 589.1 to 601.2 mV after the ramp, 597.6 to 608.6 mV after the wake | 589.4 to 600.7, 598.3 to 608.0 mV | ss at 1.5 V, ff at 1.98 V |
+| trim_monotonic (smallest rising step) | at least 0.1 mV | 1.31 (tt), 1.05 (ss_cold), 1.67 mV (ff_hot) | 1.30, 1.03, 1.66 mV | |
+| psrr_10k (stretch) | at least 40 dB | 52.1 (tt), 43.2 (ss_cold), 51.0 dB (ff_hot) | 52.5, 43.9, 50.7 dB | |
+| noise, 10 Hz to 100 kHz (stretch) | at most 80 uVrms | 126.0 (tt), 123.0 (ss_cold), 125.2 uVrms (ff_hot), missed | 124.4, 122.3, 123.7 uVrms | |
+| model_sigma, model_agreement, model_yield | | not built | | |
 
-The planted fault cat_weights (adjustment units wired 1, 4, 2) is caught by trim_monotonic. The loop
-has a DC gain of 70.6 to 73.7 dB and crosses over at 68 to 76 kHz at the three corners.
+The EA alone (signoff/forvref_ea.toml, extracted, code 100) has an open-loop gain of 79.1 to
+81.8 dB at 1 Hz with the core's bias and 9 pF on its output. The planted faults are caught:
+cat_weights (adjustment units wired 1, 4, 2) by trim_monotonic, ea_layout by LVS. The loop has a
+DC gain of 70.9 to 73.7 dB and crosses over at 63 to 75 kHz at the three corners.
 
-At tt the eight codes read 594.31, 595.77, 597.11, 598.45, 599.78, 601.10, 602.41 and 603.71 mV
-(codes bench), so the step is 1.32 mV, 0.586 of the 2.26 mV untrimmed sigma that the step was sized
-from (see doc/mismatch.md). The first step reads larger because code 000 is read in the first wake
-after a power-up, which settles more slowly.
+At tt the eight codes read 594.22, 595.72, 597.08, 598.43, 599.77, 601.10, 602.43 and 603.74 mV
+(codes bench), so the step is 1.31 to 1.36 mV. It was sized to 0.586 of the schematic's 2.26 mV
+untrimmed sigma (see doc/mismatch.md). The first step reads larger because code 000 is read in the
+first wake after a power-up, which settles more slowly.
 
-Outside CI, at the same cells: the crossings of process, supply, temperature and passives are in
-doc/crossings.md (every crossing starts and regulates, and one misses the wake row by 0.05 mV), the
-box TC in 5 C steps is in doc/tc_fine.md, and the mismatch terms are in doc/mismatch.md.
+Outside CI, with the extracted EA, the crossings of process, supply, temperature and passives are
+in doc/crossings.md. Every crossing starts and regulates, but the fast process with high passives
+misses the wake row (1.12 mV) and the slow process with low passives the phase margin (44.9
+degrees), both listed in signoff/pending. The box TC in 5 C steps (doc/tc_fine.md) and the mismatch
+terms (doc/mismatch.md) are still the schematic's.
+
+## Layout
+
+![forvref_ea layout](doc/ea_layout.png)
+
+The error amplifier is drawn. layout/forvref_ea.py reads the device sizes and
+nets from cells/forvref_ea.spice, draws each distinct device once with the kit's own Magic
+generator, and places and wires them with gdstk into build/gds/forvref_ea.gds, which is not
+committed. Devices sit in rows of single fingers. Every terminal drops in metal 1 to a metal 2 bus
+in the channel below its row (drain and source) or above it (gate), and each net's buses meet on
+one metal 3 spine to the right, where the ports are labelled. A tap strip runs under every channel
+and joins the guard ring around each group of rows.
+
+| group | rows | arrangement |
+|---|---|---|
+| CAT pair | 3 rows of lvt fingers, L = 8 um | the main devices as 12 fingers of W = 15 um each, ABBA in the outer rows and BAAB mirrored between them; the adjustment units in the middle row with the 1 unit in the centre slot and the 2 and 4 units in pairs symmetric about it; dummies at the row ends |
+| load mirror | 2 rows in the n-well | each of the four devices as 2 fingers of W = 6.5 um, placed in common centroid (t1 t2 d1 d2 over d2 d1 t2 t1) with dummies |
+| small PMOS | 1 row in the n-well | drive, trim switches, inverters, hold-off and power-down devices |
+| bias and small NMOS | 2 rows | tail, sink and bias fingers (W = 4 um, L = 4 um) with dummies; switches, parks, inverters, the nulling nfet and the nulling poly resistor |
+| Miller capacitor | 4 columns of 7 MIM units, 30 um x 30 um | column rails joined below the array (OUT), top-plate links joined above it (comp) |
+
+`signoff run signoff/forvref_ea.toml` checks the block alone: Magic's and KLayout's DRC, netgen
+LVS after Magic's extraction (capacitance only), its open-loop gain with the core's bias and VG
+load, and the planted fault ea_layout (one load-mirror gate left off its net), which LVS catches.
+The block is 187.7 um x 395.4 um, 74,215 um^2 in signoff's figure, of which the capacitor takes
+about 60 %. In signoff/forvref.toml the EA has its layout key, so every bench simulates its
+extracted netlist, while the other four blocks are still schematics with their estimated wire
+loads between blocks.
+
+Magic's extraction rules count the metal 4 over each capacitor unit as metal 4 over metal 3
+(84 aF/um^2), which gives 2.25 pF between OUT and comp beside the 28 MIM devices. The top plate
+lies between the two there, so this capacitance is most likely counted twice. The figures below
+keep it, and it adds about 4 % to the Miller capacitance.
 
 ## Status
 
@@ -81,7 +121,7 @@ box TC in 5 C steps is in doc/tc_fine.md, and the mismatch terms are in doc/mism
 |---|---|
 | schematic | all five blocks as transistors (cells/) |
 | simulation | every bench of the specification runs in `signoff run` at tt, ss_cold and ff_hot; crossings, 5 C TC and waveforms as make targets |
-| layout, extraction, DRC, LVS | not started; the error amplifier is the first block to be drawn |
+| layout, extraction, DRC, LVS | the error amplifier is drawn, clean in DRC and matched in LVS, and simulated from its extraction; the core, start-up, power-down network and filter are not drawn yet |
 | model, solver, datasheet | not started |
 
 What is not met or not built yet is listed in signoff/pending, one row each, with its reason.
@@ -105,9 +145,10 @@ python3 -m pip install -r requirements.txt
 make test
 ```
 
-`make test` runs the unit tests and then `signoff run` on each configuration in signoff/. The
-project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3 with pytest, and `signoff`,
-the sign-off command of this machine, which holds every figure to the specification's limits in
+`make test` runs the unit tests, draws the EA and then runs `signoff run` on each configuration in
+signoff/. The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Magic (which draws the
+kit's devices for the layout), Python 3 with pytest and gdstk, and `signoff`, the sign-off command
+of this machine, which holds every figure to the specification's limits in
 signoff/forvref.limits.toml. Its last line is the verdict, and only SIGNOFF PASS means signed off.
 SIGNOFF OPEN means that everything that failed is listed in signoff/pending. While a block is being
 designed, one bench can be run at one corner with
@@ -122,6 +163,8 @@ designed, one bench can be run at one corner with
 | `make waves` | the start and wake waveforms at every corner and crossing, plotted to build/waves/, with the release time and settling of each |
 | `make mismatch` | the untrimmed sigma split into its terms (scripts/mismatch_terms.py), recorded in doc/mismatch.md |
 | `make tables` | the gm/ID tables in tables/ from the kit's models (scripts/gmid_tables.py) |
+| `make layout` | the EA's GDS in build/gds/ (layout/forvref_ea.py); `make test` and the make targets that simulate run it first |
+| `make layout-plot` | doc/ea_layout.png from that GDS (scripts/plot_layout.py) |
 
 scripts/core_netlist.py types out cells/forvref_core.spice, whose mirror is rows of unit devices.
 
@@ -129,25 +172,29 @@ scripts/core_netlist.py types out cells/forvref_core.spice, whose mirror is rows
 
 | bench | what it does | ngspice runs | core-minutes | longest run (s) |
 |---|---|---|---|---|
-| function | VREF 100 us after a supply ramp of 1 us or 100 us, at a given code | 20 | 1.1 | 5 |
-| trim | every code read 30 us after a wake at 1.8 V and 27 C, the nearest kept, then read 100 us after a supply ramp at the corner (forvref/trim_bench.py) | 120 | 30.6 | 27 |
-| codes | the eight-code table, each code read 30 us after a wake, and the smallest step | 3 | 1.1 | 24 |
-| start | a supply ramp at code 000 and a wake at code 111, VREF read 40 us after each | 80 | 7.1 | 8 |
-| tc | box TC from -20 to 85 C in 15 C steps, each point a supply ramp read at 50 and 60 us, as ngspice sees it and with the poly body's TC put back (forvref/tc_bench.py) | 12 | 6.6 | 39 |
-| supply | supply current from a transient, after the precharge window | 1 | 0.0 | 2 |
+| function | VREF 100 us after a supply ramp of 1 us or 100 us, at a given code | 20 | 1.4 | 7 |
+| trim | every code read 30 us after a wake at 1.8 V and 27 C, the nearest kept, then read 100 us after a supply ramp at the corner (forvref/trim_bench.py) | 120 | 35.3 | 29 |
+| codes | the eight-code table, each code read 30 us after a wake, and the smallest step | 3 | 1.4 | 29 |
+| start | a supply ramp at code 000 and a wake at code 111, VREF read 40 us after each | 80 | 8.8 | 12 |
+| tc | box TC from -20 to 85 C in 15 C steps, each point a supply ramp read at 50 and 60 us, as ngspice sees it and with the poly body's TC put back (forvref/tc_bench.py) | 12 | 8.1 | 46 |
+| supply | supply current from a transient, after the precharge window | 1 | 0.1 | 4 |
 | pd | supply current in power-down, from a transient | 1 | 0.1 | 4 |
-| wake | largest VREF error from 30 to 200 us after PD falls | 9 | 1.1 | 8 |
-| loop | loop gain broken at VG with a Tian probe, every gate load kept on VG, with PC off and held on | 18 | 3.3 | 16 |
-| psrr | supply rejection at 10 kHz | 3 | 0.4 | 9 |
-| noise | .noise from 10 Hz to 100 kHz, plus 4kT/R of every poly resistor through its own transfer function (forvref/noise_bench.py) | 6 | 0.8 | 10 |
-| all | | 273 | 52.2 | 39 |
+| wake | largest VREF error from 30 to 200 us after PD falls | 9 | 1.2 | 9 |
+| loop | loop gain broken at VG with a Tian probe, every gate load kept on VG, with PC off and held on | 18 | 4.3 | 18 |
+| psrr | supply rejection at 10 kHz | 3 | 0.6 | 13 |
+| noise | .noise from 10 Hz to 100 kHz, plus 4kT/R of every poly resistor through its own transfer function (forvref/noise_bench.py) | 6 | 1.3 | 14 |
+| ea gain | the EA alone: open-loop gain at 1 Hz with the core's bias and VG load (signoff/forvref_ea.toml) | 3 | 0.0 | under 1 |
+| all | | 276 | 62.5 | 46 |
 
-The core-minutes come from the ngspice logs of the same run (`python3 scripts/core_minutes.py`):
-each run uses one thread and writes its log as it goes, so the time from the log's creation to its
-last change is that run's time on one core. The planted fault reruns the codes bench at the three
-corners, 3 runs and 1.2 core-minutes more. The longest single run is a TC run of 16 transients, 39 s
-on one core. The whole `.ci/run` took 6.9 minutes on 8 cores on a clean clone with an empty HOME (at
-commit 338fb05), about 53 core-minutes in all, so a machine with two cores needs about half an hour.
+The core-minutes come from the ngspice logs of the `.ci/run` at commit 1adc003
+(`python3 scripts/core_minutes.py build/signoff/forvref/spec`): each run uses one thread and writes
+its log as it goes, so the time from the log's creation to its last change is that run's time on one
+core. The planted fault cat_weights draws the EA again and reruns the codes bench at the three
+corners, 3 runs and 1.2 core-minutes more, and ea_layout takes a few seconds of Magic and netgen.
+The EA's DRC, extraction and LVS take about 20 s. The longest single run is a TC run of 16
+transients, 46 s on one core. That `.ci/run` took 8.8 minutes on 8 cores on a clean clone with an
+empty HOME, about 64 core-minutes in all, so a machine with two cores needs about 35 minutes. The
+extracted EA made the benches about 20 % slower than the schematic's 52 core-minutes.
 
 Every bench feeds the pins through 1 kohm and the supply through 10 ohm, and loads VREF with 5 pF.
 Benches that start from a supply ramp run their transient with uic, from all nodes at 0 V, because

@@ -299,7 +299,8 @@ Magic's extraction and netgen's LVS) on the GDS that layout/forvref_ea.py writes
   slowly than later ones. 30 to 35 us after it, VREF reads 0.1 to 0.3 mV low at the three corners
   and up to 0.6 mV low on the ss process at 1.8 V and 27 C (8 trim samples), where the trim reads
   code 000. A tester that powers the part up in power-down should wake it once before the trim.
-- **Output noise.** The noise bench reads 121 to 124 uVrms over the corners (117 uVrms from the
-  devices and 38 to 43 uVrms from the poly resistors), against the 80 uVrms stretch row. The split
+- **Output noise.** The noise bench reads 123.0 to 126.0 uVrms over the corners on the extracted EA
+  (`.ci/run` at 1adc003), against the 80 uVrms stretch row. On the schematic it read 121 to 124
+  uVrms, 117 uVrms from the devices and 38 to 43 uVrms from the poly resistors. The split
   is now steady over the corners; the first cut's spread from 3 to 67 uVrms came with its
   unsettled operating points. The device share was not broken down further.
