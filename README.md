@@ -96,8 +96,8 @@ and joins the guard ring around each group of rows.
 
 | group | rows | arrangement |
 |---|---|---|
-| CAT pair | 3 rows of lvt fingers, L = 8 um | the main devices as 12 fingers of W = 15 um each, ABBA in the outer rows and BAAB mirrored between them; the adjustment units in the middle row with the 1 unit in the centre slot and the 2 and 4 units in pairs symmetric about it; dummies at the row ends |
-| load mirror | 2 rows in the n-well | each of the four devices as 2 fingers of W = 6.5 um, placed in common centroid (t1 t2 d1 d2 over d2 d1 t2 t1) with dummies |
+| CAT pair | 3 rows of lvt fingers, L = 8 um, in one guard ring | the main devices A (INN) and B (INP) as 12 fingers of W = 15 um each, BAAB repeated in the lower row and ABBA in the upper one, so that both centroids lie at the array's centre; the units in the middle row, the 1 unit in the centre slot and the 2 and 4 units in pairs symmetric about it, with the fixed 3.5 units of B in the other slots (the odd one beside an end dummy); dummies at every row end |
+| load mirror | 2 rows in the n-well | each of the four devices as 2 fingers of W = 6.5 um in common centroid, t1 t2 d1 d2 in the first row and d2 d1 t2 t1 in the second, with dummies |
 | small PMOS | 1 row in the n-well | drive, trim switches, inverters, hold-off and power-down devices |
 | bias and small NMOS | 2 rows | tail, sink and bias fingers (W = 4 um, L = 4 um) with dummies; switches, parks, inverters, the nulling nfet and the nulling poly resistor |
 | Miller capacitor | 4 columns of 7 MIM units, 30 um x 30 um | column rails joined below the array (OUT), top-plate links joined above it (comp) |
@@ -105,8 +105,8 @@ and joins the guard ring around each group of rows.
 `signoff run signoff/forvref_ea.toml` checks the block alone: Magic's and KLayout's DRC, netgen
 LVS after Magic's extraction (capacitance only), its open-loop gain with the core's bias and VG
 load, and the planted fault ea_layout (one load-mirror gate left off its net), which LVS catches.
-The block is 187.7 um x 395.4 um, 74,215 um^2 in signoff's figure, of which the capacitor takes
-about 60 %. In signoff/forvref.toml the EA has its layout key, so every bench simulates its
+The block is 187.7 um x 395.4 um, 74,215 um^2 in signoff's figure, of which the capacitor array
+takes 131 um x 221 um, about 39 %. In signoff/forvref.toml the EA has its layout key, so every bench simulates its
 extracted netlist, while the other four blocks are still schematics with their estimated wire
 loads between blocks.
 
