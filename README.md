@@ -86,13 +86,13 @@ terms (doc/mismatch.md) are still the schematic's.
 
 ![forvref_ea layout](doc/ea_layout.png)
 
-The error amplifier is drawn. layout/forvref_ea.py reads the device sizes and
-nets from cells/forvref_ea.spice, draws each distinct device once with the kit's own Magic
-generator, and places and wires them with gdstk into build/gds/forvref_ea.gds, which is not
-committed. Devices sit in rows of single fingers. Every terminal drops in metal 1 to a metal 2 bus
-in the channel below its row (drain and source) or above it (gate), and each net's buses meet on
-one metal 3 spine to the right, where the ports are labelled. A tap strip runs under every channel
-and joins the guard ring around each group of rows.
+The error amplifier is drawn. layout/forvref_ea.py reads the device sizes and nets from
+cells/forvref_ea.spice, draws each distinct device once with the kit's own Magic generator, and
+places and wires them with gdstk into build/gds/forvref_ea.gds, which is not committed. Devices sit
+in rows of single fingers. Every terminal drops in metal 1 to a metal 2 bus in the channel below
+its row (drain and source) or above it (gate), and each net's buses meet on one metal 3 spine to
+the right, where the ports are labelled. A tap strip runs under every channel and joins the guard
+ring around each group of rows.
 
 | group | rows | arrangement |
 |---|---|---|
@@ -106,14 +106,14 @@ and joins the guard ring around each group of rows.
 LVS after Magic's extraction (capacitance only), its open-loop gain with the core's bias and VG
 load, and the planted fault ea_layout (one load-mirror gate left off its net), which LVS catches.
 The block is 187.7 um x 395.4 um, 74,215 um^2 in signoff's figure, of which the capacitor array
-takes 131 um x 221 um, about 39 %. In signoff/forvref.toml the EA has its layout key, so every bench simulates its
-extracted netlist, while the other four blocks are still schematics with their estimated wire
-loads between blocks.
+takes 131 um x 221 um, about 39 %. In signoff/forvref.toml the EA has its layout key, so every
+bench simulates its extracted netlist, while the other four blocks are still schematics with their
+estimated wire loads between blocks.
 
 Magic's extraction rules count the metal 4 over each capacitor unit as metal 4 over metal 3
 (84 aF/um^2), which gives 2.25 pF between OUT and comp beside the 28 MIM devices. The top plate
-lies between the two there, so this capacitance is most likely counted twice. The figures below
-keep it, and it adds about 4 % to the Miller capacitance.
+lies between the two there, so this capacitance is most likely counted twice. The figures in this
+README keep it, and it adds about 4 % to the Miller capacitance.
 
 ## Status
 
