@@ -63,11 +63,11 @@ GROUPS = {
     "cat": {
         "well": "p",
         "rows": [
-            ["D:xinn/12"] + [B, A, A, B] * 3 + ["D:xinn/12"],
+            [f"D:{A}"] + [B, A, A, B] * 3 + [f"D:{A}"],
             ["D:xunit0", "xinp_half1", "xunit2a", "xinp_unit3", "xunit1a", "xunit2b", "xinp_unit1",
              "xunit0", "xinp_unit2", "xunit2c", "xunit1b", "D:xunit0", "xunit2d", "xinp_half2",
              "D:xunit0"],
-            ["D:xinn/12"] + [A, B, B, A] * 3 + ["D:xinn/12"],
+            [f"D:{A}"] + [A, B, B, A] * 3 + [f"D:{A}"],
         ],
     },
     "load": {
@@ -176,6 +176,10 @@ def generate(slots, caps, workdir):
               "sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]"
               f" {{w {cap_w} l {cap_l} nx {columns} ny {rows}}}]",
               f"gds write {workdir / 'capacitor'}.gds", "quit -noprompt"]
+    # Magic can end a batch run with status 0 after a Tcl error, so clear the
+    # last run's cells and let a missing file show that it stopped.
+    for stale in workdir.glob("*.gds"):
+        stale.unlink()
     script = workdir / "devices.tcl"
     script.write_text("\n".join(lines) + "\n")
     if "PDK_ROOT" not in os.environ:
