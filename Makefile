@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CODES_LOG := build/signoff/forvref.sim.codes/spec/codes/tt/run.log
 CROSSING_BENCHES := function wake loop codes pd
 
-.PHONY: all test pytest layout layout-plot signoff tables crossings tc-fine waves mismatch clean
+.PHONY: all test pytest layout layout-plot signoff tables crossings tc-fine waves plots mismatch clean
 
 # whole circuit at tt: a supply ramp, a power-down and wake per code, the trim table
 all: layout
@@ -48,6 +48,16 @@ waves: layout
 	signoff sim extra/waves.toml waves
 	$(PYTHON) scripts/plot_waves.py --code 0 --out build/waves/code_000.png
 	$(PYTHON) scripts/plot_waves.py --code 7 --out build/waves/code_111.png
+
+# datasheet plots in doc/, outside CI; the wake and loop scripts rerun copies of their decks
+PLOT_CORNERS := tt,ss_cold,ff_hot
+plots: layout
+	signoff sim signoff/forvref.toml tc --corner $(PLOT_CORNERS)
+	signoff sim signoff/forvref.toml wake --corner $(PLOT_CORNERS)
+	signoff sim signoff/forvref.toml loop --corner $(PLOT_CORNERS)
+	$(PYTHON) scripts/plot_tc.py build/signoff/forvref.sim.tc/spec/tc --out doc/vref_temperature.png
+	$(PYTHON) scripts/plot_wake.py build/signoff/forvref.sim.wake/spec/wake --out doc/wake.png
+	$(PYTHON) scripts/plot_loop.py build/signoff/forvref.sim.loop/spec/loop --code 4 --out doc/loop.png
 
 SAMPLES ?= 40
 mismatch:
