@@ -83,10 +83,12 @@ def window(corner, code, time, current_ua, precharge):
     start, end = time[rises[0]], time[falls[0]]
     inside = (time >= start) & (time < end)
     during = numpy.trapezoid(current_ua[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+    edge = inside & (time < start + 0.5)
+    later = inside & (time >= start + 0.5)
     awake = current_ua[time >= 240].mean()
     print(f"{corner:8s} code {code:03b}: PC high from {start:.2f} to {end:.2f} us after the wake, "
-          f"supply current {during:.2f} uA on average there (peak {current_ua[inside].max():.1f} uA), "
-          f"{awake:.2f} uA at the end")
+          f"supply current {during:.2f} uA on average there, a spike of {current_ua[edge].max():.1f} uA as it "
+          f"opens and at most {current_ua[later].max():.1f} uA after that; {awake:.2f} uA at the end")
 
 
 def figures(log):
