@@ -1,0 +1,227 @@
+# forvref datasheet
+
+forvref is a 0.600 V reference hard macro on SKY130 for the column ADCs of an image sensor. It is a
+Banba current-mode bandgap (pnp_05v5 devices at 1:8, res_xhigh_po resistors) closed by a two-stage
+Miller error amplifier (EA). One input device of the EA is a configurable analogue transistor, so
+three trim pins select one of eight codes, about 1.3 mV apart at tt, with no logic on the die. The
+output leaves through an RC filter and must only drive a capacitive load. A power-down pin parks
+every node, and on the next wake a precharge window brings VREF close to its final value so that it
+can be read 30 us after PD falls.
+
+## Pins
+
+| pin | direction | domain | description |
+|---|---|---|---|
+| VDD | supply | | 1.5 to 1.98 V |
+| VSS | supply | | ground |
+| PD | input | VDD | power-down when high, every node parked |
+| T2, T1, T0 | input | VDD | trim code, T2 the MSB, static CMOS levels, 100 is untrimmed |
+| VREF | output | VDD | 0.600 V through the RC filter, up to 5 pF and no DC load |
+
+## Operating conditions
+
+| parameter | min | max | unit |
+|---|---|---|---|
+| supply VDD | 1.5 | 1.98 | V |
+| temperature | -20 | 85 | C |
+| load on VREF | | 5 | pF |
+| DC load current on VREF | | 0 | A |
+
+The output resistance of VREF is R3 plus R_F, about 207 kohm at tt, so any DC load shifts VREF by
+that resistance times its current (1 nA moves it by 0.2 mV). The ADC must therefore sample VREF
+onto a capacitor and never draw current from it.
+
+The design is verified at three corners, each a combination of process, supply, temperature and
+passive spread from the specification:
+
+| corner | process | VDD | temperature | resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | typical |
+| ss_cold | ss | 1.5 V | -20 C | high |
+| ff_hot | ff | 1.98 V | 85 C | low |
+
+## Where the figures come from
+
+Only the error amplifier is drawn so far. Every figure below is simulated in ngspice 45 with the
+EA's extracted netlist (capacitance only) and the core, start-up, power-down network and filter as
+schematics with estimated wire loads between blocks. The runs are:
+
+| run | command | commit |
+|---|---|---|
+| CI | `.ci/run` on a clean clone, which runs `signoff run signoff/forvref.toml` (ended SIGNOFF OPEN with only the model's rows open) | 1adc003 |
+| plots | `make plots`, that is `signoff sim signoff/forvref.toml tc`, `wake` and `loop` at tt, ss_cold and ff_hot, then the plot scripts | da5c2d3 |
+| currents | `signoff sim signoff/forvref.toml supply pd --corner tt,ss_cold,ff_hot` | f196c06 |
+| crossings | `make crossings` | f979db0 |
+
+Between 1adc003 and da5c2d3 only the layout script changed (how the CAT's end dummies are sized and
+how Magic's cells are cleared), and the plots and currents runs reproduce every figure that they
+share with the CI run.
+
+## Supply current
+
+| mode | tt | ss_cold | ff_hot | limit | run |
+|---|---|---|---|---|---|
+| awake, after the precharge window | 18.34 uA | 15.78 uA | 21.50 uA | at most 24 uA at tt | CI (tt), currents |
+| power-down | 0.98 nA | 0.86 nA | 2.49 nA | at most 100 nA at ff_hot | CI (ff_hot), currents |
+| precharge window, average | 26.8 uA | 18.4 uA | 35.7 uA | | plots |
+| precharge window, highest after its first 0.5 us | 63 uA | 43 uA | 85 uA | | plots |
+
+All are at code 100 and taken from transients. The window's figures come from the wake bench's
+decks, rerun with the supply current saved. As PD falls, the supply also delivers a spike of a few
+nanoseconds (132 uA at tt, 51 uA at ss_cold and 187 uA at ff_hot) that charges the gates and
+parked nodes. The benches feed the supply through 10 ohm.
+
+## Wake-up
+
+When PD falls, the parks release, the start-up kicks the mirror on, and the precharge window (PC)
+opens within 0.1 us. During the window a copy of the output mirror, 4.1 times MP_O, drives
+VREF through R3/k. PC closes after 10.4 us at tt, 11.4 us at ss_cold and 9.8 us at ff_hot, and the
+filter then settles the last few millivolts on its own. VREF is read 30 us after PD falls.
+
+From a supply ramp with PD low, the start-up releases 2.4 to 8.9 us after the ramp at the corners
+and crossings, and VREF then settles within 1 % in 9.1 to 36.4 us (`make waves` at f979db0,
+extracted EA with schematic core). The startup row reads VREF 100 us after the ramp.
+
+The filter time constant is tau = (R3 + R_F)(C_F + C_load). At ss_cold, with res and cap high, we
+read R3 + R_F = 238.5 kohm and C_F = 8.99 pF from the kit's models in ngspice, so with the 5 pF load
+and 30 fF of wiring tau = 3.34 us (2.71 us at tt). ngspice gives res_xhigh_po no temperature
+coefficient. With the body's tc1 and tc2 from the kit's model card, R rises by 12.3 % at -20 C and
+tau becomes 3.76 us, still under the specification's 4 us.
+
+| figure | tt | ss_cold | ff_hot | limit | run |
+|---|---|---|---|---|---|
+| largest error from 30 us after PD falls, codes 000, 100 and 111 | 0.030 mV | 0.382 mV | 0.041 mV | at most 0.6 mV | CI |
+| precharge window | 10.4 us | 11.4 us | 9.8 us | | plots |
+| highest VREF during the window | 677 mV | 648 mV | 689 mV | | plots |
+
+Note that VREF overshoots by up to 90 mV during the window, 5 to 10 us after PD falls. The ADC
+must not use VREF before the reading time.
+
+![VREF after PD falls](wake.png)
+
+VREF after PD falls at codes 000, 100 and 111 (the three curves lie on top of each other), above,
+and its distance from the final value, below, with the 0.6 mV band shaded and the 30 us reading
+time dashed. Run plots (`make plots`, commit da5c2d3), extracted EA with schematic core.
+
+## Trim procedure
+
+A part is trimmed once at test, at 1.8 V and 27 C. The trim pins must only change while PD is
+high, because a pin at a mid level turns on a unit's switch and its park at once and ties the EA's
+input to VSS.
+
+1. Power the part up and wake it once (PD low, then high again). The first wake after a power-up
+   in power-down settles more slowly than later ones.
+2. Set PD high.
+3. Set the code on T2, T1 and T0.
+4. Set PD low.
+5. Read VREF 30 us later.
+6. Repeat steps 2 to 5 for each of the eight codes.
+7. Keep the code whose reading is nearest 0.600 V. If two codes are equally near, keep the lower
+   one.
+
+For example, a nominal part at tt reads 594.22, 595.72, 597.08, 598.43, 599.77, 601.10, 602.43 and
+603.74 mV at codes 000 to 111 (CI, codes bench), so code 100 is kept with an error of -0.23 mV.
+
+## Results against the specification
+
+The specification's rows come first, then the rows that we added. Every figure is from the extracted
+EA with schematic core, and from run CI unless the run column says otherwise. Sigma rows use 40
+fixed mismatch seeds.
+
+| row | limit | figure | corner | run |
+|---|---|---|---|---|
+| trimmed_sigma | at most 2.0 mV | 0.373 mV | tt | CI |
+| sigma_ratio (goal) | at most 0.40 | 0.166 | tt | CI |
+| slow_cold_within_9mv | at least 0.95 | 1.00 (40 of 40) | ss_cold | CI |
+| tc_box, codes 000, 011, 100 and 111 | at most 75 ppm/C | 13.4 to 57.1 ppm/C, worst at code 000 | all three | CI |
+| supply_current | at most 24 uA | 18.34 uA | tt | CI |
+| pd_current | at most 100 nA | 2.49 nA | ff_hot | CI |
+| wake_error, codes 000, 100 and 111 | at most 0.6 mV | 0.030, 0.382 and 0.041 mV | tt, ss_cold, ff_hot | CI |
+| function_typical, code 100, ramps of 1 and 100 us | 594 to 606 mV | 599.76 mV | tt | CI |
+| startup, codes 000, 100 and 111, both ramps | 570 to 630 mV | 591.01 to 603.73 mV | all three | CI |
+| loop_phase_margin, codes 000, 100 and 111 | at least 45 deg | 77.6, 69.4 and 88.5 deg | tt, ss_cold, ff_hot | CI |
+| trim_monotonic, smallest step | at least 0.1 mV | 1.31, 1.05 and 1.67 mV | tt, ss_cold, ff_hot | CI |
+| untrimmed_sigma, code 100 (reported) | | 2.246 mV | tt | CI |
+| psrr_10k (stretch) | at least 40 dB | 52.1, 43.2 and 51.0 dB | tt, ss_cold, ff_hot | CI |
+| noise, 10 Hz to 100 kHz (stretch) | at most 80 uVrms | 126.0, 123.0 and 125.2 uVrms, missed | tt, ss_cold, ff_hot | CI |
+| model_sigma | at most 2.0 mV | not built | tt | |
+| model_agreement (goal) | at most 0.20 | not built | tt | |
+| model_yield (stretch) | | not built | tt | |
+| tc_box_resistor_tc (ours, poly body TC put back) | at most 75 ppm/C | 8.5 to 49.2 ppm/C, worst at tt, code 111 | all three | CI |
+| untrimmed_sigma_cap (ours) | at most 3.5 mV | 2.246 mV | tt | CI |
+| start_mismatch_ramp (ours), code 000, -20 C | 570 to 630 mV | 589.1 to 601.2 mV | ss at 1.5 V, ff at 1.98 V | CI |
+| start_mismatch_wake (ours), code 111, -20 C | 570 to 630 mV | 597.6 to 608.6 mV | ss at 1.5 V, ff at 1.98 V | CI |
+| loop_pc_phase_margin (ours), PC held on | at least 45 deg | 76.0, 68.2 and 86.9 deg | tt, ss_cold, ff_hot | CI |
+
+The loop has a DC gain of 70.9 to 73.7 dB and crosses over at 63 to 75 kHz at the three corners.
+The same rows on the schematic EA, before it was drawn, are in the forvref README (section Results).
+
+## Trimmed and untrimmed
+
+| figure | untrimmed (code 100) | trimmed | corner | run |
+|---|---|---|---|---|
+| VREF sigma, 40 samples | 2.246 mV | 0.373 mV | tt | CI |
+| VREF of a nominal part | 599.76, 600.35 and 597.90 mV | the same, code 100 is kept | tt, ss_cold, ff_hot | CI, currents |
+| box TC of a nominal part | 28.2, 34.5 and 26.1 ppm/C | 13.4 to 57.1 ppm/C over the codes that trim can keep | tt, ss_cold, ff_hot | plots |
+
+A trimmed part keeps whichever code cancels its own offset, so its TC is that of the kept code.
+The ends of the range differ most (code 000 slopes down with temperature and code 111 is nearly
+flat, see the plot below).
+
+## Temperature
+
+![VREF against temperature](vref_temperature.png)
+
+VREF against temperature from -20 to 85 C at codes 000, 100 and 111, each point a supply ramp read
+60 us later (tc bench). Solid lines are as ngspice simulates them, and dashed lines have the kit's
+res_xhigh_po body TC put back. Run plots (`make plots`, commit da5c2d3), extracted EA with
+schematic core.
+
+ngspice leaves out the temperature coefficient of the res_xhigh_po body, so the solid curves slope
+down by 25 ppm/C at code 100. On silicon we expect the dashed curves, and the project holds them to
+the same 75 ppm/C in a row of its own (tc_box_resistor_tc). Both sets meet the limit at the four
+codes simulated (000, 011, 100 and 111).
+
+## Loop stability
+
+![loop gain and phase](loop.png)
+
+Loop gain and phase of the core's loop, broken at VG with a Tian probe, at code 100 with PC off.
+The dots mark the crossover and the phase there, and the legend gives the phase margin, which
+matches the bench's printed loop.pm_deg within 0.1 degree. Run plots (`make plots`, commit
+da5c2d3), extracted EA with schematic core.
+
+## Statistical model
+
+This section will hold the model's rows (model_sigma, model_agreement and model_yield) and its
+plot of the trimmed and untrimmed distributions.
+
+## Trim step
+
+This section will hold the solver's table of the optimal step and code range for one and three
+trim pieces.
+
+## Limits of the design
+
+The following are not met, or are met only at the specification's own corners:
+
+| item | figure | limit | run |
+|---|---|---|---|
+| output noise, 10 Hz to 100 kHz (stretch) | 123.0 to 126.0 uVrms over the corners | 80 uVrms | CI |
+| wake error on the ff process at 1.98 V and 85 C with high resistors and capacitors | 1.08 to 1.12 mV | 0.6 mV | crossings |
+| phase margin on the ss process at 1.5 V and -20 C with low resistors and capacitors | 44.9 to 45.0 deg | 45 deg | crossings |
+| first wake after a power-up in power-down, read at 30 us | 0.1 to 0.3 mV low at the corners, about 3.7 mV low at ss, 1.98 V, 85 C and 9 mV low at ff, 1.98 V, 85 C with high passives | 0.6 mV, which the wake row checks on a later wake | CI, crossings |
+| settling within 1 % after a 1 us supply ramp | 9.1 to 36.4 us after the start-up releases | no row (a clean start settles in 10 us) | `make waves` at f979db0 |
+
+Most of the noise comes from the devices. On the schematic they gave 116 uVrms and the poly
+resistors 40 to 43 uVrms. The wake crossing misses on the schematic as well (0.62 to 0.65 mV), and
+the wiring capacitance that the layout adds on the EA's first stage costs both crossings some
+margin. Both are described in "forvref at the crossings" (section Results). The first-wake error
+does not affect the trim if the tester wakes the part once before the first reading, as the trim
+procedure says.
+
+The core, start-up, power-down network and filter are not drawn yet, so their figures carry
+estimated wire loads. Magic's extraction puts 2.25 pF between OUT and comp for the metal 4 over
+the EA's MIM units, which most likely counts that capacitance twice and adds about 4 % to the
+Miller capacitance in every figure here. The statistical
+model, the trim-step solver and the planted fault that goes with the model are not built yet.
