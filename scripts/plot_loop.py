@@ -45,6 +45,7 @@ def simulate(folders, jobs):
     while pending or active:
         while pending and len(active) < jobs:
             folder = pending.pop(0)
+            (folder / "loop.txt").unlink(missing_ok=True)
             log = open(folder / "run.log", "w")
             active.append((folder, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
                                                          stderr=subprocess.STDOUT)))
