@@ -72,12 +72,14 @@ def run(deck, folder, stem):
     path = folder / f"{stem}.sp"
     path.write_text(deck)
     # The log is written as ngspice runs, so its creation and last change time the run.
-    log_path = folder / f"{stem}.log"
-    with open(log_path, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    # Notes go to stem.err, because ngspice writes them unbuffered into the middle of printed lines.
+    log_path, error_path = folder / f"{stem}.log", folder / f"{stem}.err"
+    with open(log_path, "w") as handle, open(error_path, "w") as errors:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=errors)
     log = log_path.read_text()
     if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {path} (exit {result.returncode}):\n{log[-3000:]}")
+        raise BenchError(f"ngspice failed on {path} (exit {result.returncode}):\n{log[-2000:]}\n"
+                         f"{error_path.read_text()[-1000:]}")
     return log
 
 

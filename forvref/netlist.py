@@ -95,3 +95,32 @@ def scale_bodies(text, factor):
             count += 1
         out.append(line)
     return "\n".join(out) + "\n", count
+
+
+def subcircuits(text):
+    """{name: (ports, [(instance, nodes, model, {param: value})])} of the kit devices in each subcircuit."""
+    found = {}
+    current = None
+    for line in _joined(text):
+        tokens = line.split()
+        if not tokens:
+            continue
+        keyword = tokens[0].lower()
+        if keyword == ".subckt":
+            current = tokens[1]
+            found[current] = ([token for token in tokens[2:] if "=" not in token], [])
+        elif keyword.startswith(".ends"):
+            current = None
+        elif current and keyword.startswith("x"):
+            words = [token for token in tokens[1:] if "=" not in token]
+            model = words[-1] if words else ""
+            if not model.lower().startswith("sky130_fd_pr__"):
+                continue
+            params = {}
+            for token in tokens[1 + len(words):]:
+                match = PARAM.match(token)
+                if not match:
+                    raise NetlistError(f"cannot read parameter {token!r} in: {line}")
+                params[match.group(1).lower()] = match.group(2)
+            found[current][1].append((tokens[0], words[:-1], model, params))
+    return found
