@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CODES_LOG := build/signoff/forvref.sim.codes/spec/codes/tt/run.log
 CROSSING_BENCHES := function wake loop codes pd
 
-.PHONY: all test pytest layout layout-plot signoff tables crossings tc-fine waves plots mismatch clean
+.PHONY: all test pytest layout layout-plot signoff tables crossings tc-fine waves plots model-records mismatch clean
 
 # whole circuit at tt: a supply ramp, a power-down and wake per code, the trim table
 all: layout
@@ -58,6 +58,15 @@ plots: layout
 	$(PYTHON) scripts/plot_tc.py build/signoff/forvref.sim.tc/spec/tc --out doc/vref_temperature.png
 	$(PYTHON) scripts/plot_wake.py build/signoff/forvref.sim.wake/spec/wake --out doc/wake.png
 	$(PYTHON) scripts/plot_loop.py build/signoff/forvref.sim.loop/spec/loop --code 4 --out doc/loop.png
+	signoff sim signoff/forvref.toml model --corner tt
+	signoff sim signoff/forvref.toml trim --corner tt
+	$(PYTHON) scripts/plot_distributions.py $(MODEL_FIT) build/signoff/forvref.sim.trim/spec/trim \
+		--out doc/distributions.png
+
+# the model's trim-code histogram and yield against the step, from the last model run at tt
+MODEL_FIT := build/signoff/forvref.sim.model/spec/model/tt/model_fit.json
+model-records:
+	$(PYTHON) -m forvref.model $(MODEL_FIT) --records
 
 SAMPLES ?= 40
 mismatch:

@@ -2,11 +2,11 @@
 .subckt forvref_ea VDD VSS INP INN OUT IB T0 T1 T2 PD PDB KICKB
 
 * trim unit width
-* The step is 0.586 of the untrimmed sigma, 2.26 mV at tt in 40 samples
-* (make mismatch), so 1.32 mV at VREF and about 0.23 mV at the input. The step
+* The step is 0.586 of the untrimmed sigma at tt, 2.67 mV over the model's
+* 10,000 dies, so about 1.6 mV at VREF and 0.29 mV at the input. The step
 * scales with wu, about n*U_T*0.9*wu/180, where 0.9 is a unit's share of current
 * per width against the main device's.
-.param wu=1.59 au={wu*0.29} pu={2*wu+0.58}
+.param wu=1.86 au={wu*0.29} pu={2*wu+0.58}
 
 * bias
 * 1 uA per unit at gm/ID 18, long L for matching and output resistance
@@ -33,7 +33,7 @@ xinp_half1 stage1 INP half VSS sky130_fd_pr__nfet_01v8_lvt w={wu} l=8 as={au} ad
 xinp_half2 half INP tail VSS sky130_fd_pr__nfet_01v8_lvt w={wu} l=8 as={au} ad={au} ps={pu} pd={pu}
 
 * adjustment units
-* 12.7 um^2 a unit at wu = 1.59: sigma(VT) 1.53 mV, so 3.7 % current error at gm/ID 24
+* 14.9 um^2 a unit at wu = 1.86: sigma(VT) 1.41 mV, so 3.4 % current error at gm/ID 24
 xunit0 load gate0 tail VSS sky130_fd_pr__nfet_01v8_lvt w={wu} l=8 as={au} ad={au} ps={pu} pd={pu}
 xunit1a load gate1 tail VSS sky130_fd_pr__nfet_01v8_lvt w={wu} l=8 as={au} ad={au} ps={pu} pd={pu}
 xunit1b load gate1 tail VSS sky130_fd_pr__nfet_01v8_lvt w={wu} l=8 as={au} ad={au} ps={pu} pd={pu}

@@ -21,13 +21,12 @@ LINE_VDD = (1.5, 1.98)
 UNIT_GATES = {"gate0": 0, "gate1": 1, "gate2": 2}
 EA_BLOCK, EA_INPUT = "forvref_ea", "INP"
 RESISTOR = "sky130_fd_pr__res_xhigh_po"
-OFFSET_STEP = 1e-3
+OFFSET_STEP = 0.2e-3
 DC_AMPS = 1e-9
-# The inputs sit within about 1 mV of each other at any code; a false state reads 5 mV.
-BALANCE_V = 2.5e-3
 RESPONSE_MV = 5.0
+# the poly body's TC moves VREF by a few mV at the ends of the range
+BODY_MV = 20.0
 NODE = re.compile(r"^(\S+) = (\S+)$")
-TRIM_NET = re.compile(r"(^|\.)(gate\d|t\db|t\d|t\dctl|t\ddrive)$")
 SHOWMOD = re.compile(r"^\s+(\w+)\s+(\S+)\s*$")
 # tight enough that a one-sigma step of the largest device is read to 0.1 %
 OPTIONS = ".option reltol=1e-6 vntol=1e-10 abstol=1e-15"
@@ -90,20 +89,13 @@ def devices(netlist, kit):
     return found
 
 
-def code_lines(code):
-    return [f"alter vt{bit} dc = {(code >> bit) & 1}" for bit in range(3)]
-
-
-def deck(header, netlist, vdd, temp, control, nodesets=None):
+def deck(header, netlist, vdd, temp, code, control, nodesets=None):
     """The template with a control block; with nodesets, at the tolerances of the fit."""
-    text = compose(TEMPLATE, ROOT, header, netlist, {"vdd": vdd, "code": 4}, temp)
+    text = compose(TEMPLATE, ROOT, header, netlist, {"vdd": vdd, "code": code}, temp)
     body = text[:text.rstrip().rfind(".end")]
     lines = []
     if nodesets:
-        # The trim nets change with the code, and a nodeset from another code can hold the
-        # amplifier in a false state, so they start from nothing.
-        lines += [OPTIONS] + [f".nodeset v({node})={value:.12g}" for node, value in nodesets.items()
-                              if not TRIM_NET.search(node)]
+        lines += [OPTIONS] + [f".nodeset v({node})={value:.12g}" for node, value in nodesets.items()]
     lines += [".control", "set num_threads=1", "set numdgt=12"] + control + [".endc", ".end"]
     return body + "\n".join(lines) + "\n"
 
@@ -120,8 +112,13 @@ def printed(log):
     return values
 
 
-def operating_point(header, netlist, folder, tag, vdd, temp, parts=()):
-    """Node voltages from a transient operating point, and the parameters that the fit perturbs."""
+def operating_point(header, netlist, folder, tag, vdd, temp, code, parts=()):
+    """Node voltages from a transient operating point, and the parameters that the fit perturbs.
+
+    Each code gets its own, because the start-up and the trim switches leave more than one DC
+    solution near the working point, and an operating point from another code's nodesets can
+    land on one that reads 560 mV.
+    """
     control = ["optran 0 0 0 0.1u 200u 10u", "op", f"print all > nodes_{tag}.txt",
                "let sheet = const.sheet", "print sheet"]
     resistors = [device for device in parts if device.kind == "resistor"]
@@ -136,16 +133,17 @@ def operating_point(header, netlist, folder, tag, vdd, temp, parts=()):
                     f"print rh_{index} rv_{index} ri_{index}"]
     for index, device in enumerate(pnps):
         control += [f"echo pnp {index}", f"showmod {device.handle}"]
-    log = run(deck(header, netlist, vdd, temp, control), folder, f"points_{tag}")
+    log = run(deck(header, netlist, vdd, temp, code, control), folder, f"points_{tag}")
 
     values = printed(log)
     nodes = {name: value for name, value in printed(pathlib.Path(folder, f"nodes_{tag}.txt").read_text()).items()
              if "#" not in name}
     vref = nodes.get("vref")
     if vref is None or not 0.5 < vref < 0.7:
-        raise BenchError(f"the operating point at {vdd} V, {temp} C is not the regulating one: VREF {vref}")
+        raise BenchError(f"the operating point at {vdd} V, {temp} C, code {code} is not the regulating one: "
+                         f"VREF {vref}")
 
-    nominal = {}
+    nominal = {"vref_mv": 1000 * vref, "values": values}
     for device in parts:
         if device.kind == "mos":
             key = device.handle
@@ -207,60 +205,68 @@ def read(name):
     return [f"let {name} = v(vref)", f"print {name}"]
 
 
+def responses(nominal, parts):
+    """Control lines for VREF with each device's one-sigma draws in turn, and their names."""
+    control = ["op"] + read("nominal")
+    names = []
+    for device in parts:
+        for draw, alter, restore in perturbations(device, nominal):
+            names.append((device, draw, f"term_{len(names)}"))
+            control += alter + ["op"] + read(names[-1][2]) + restore
+    return control, names
+
+
 def fit_condition(header, netlist, folder, tag, vdd, temp, parts, noise=False):
     """Codes and the one-sigma response of every device at one condition."""
-    nodes, nominal = operating_point(header, netlist, folder, tag, vdd, temp, parts)
+    points = {code: operating_point(header, netlist, folder, f"{tag}_code{code}", vdd, temp, code,
+                                    parts if code in (4, 7) else ())
+              for code in range(8)}
+
+    # every draw at code 100
+    nodes, nominal = points[4]
     control = []
     if noise:
         # first, so that its spectrum is the plot noise1
         control += ["noise v(vref) v.xbench.vsupply dec 10 10 100k", "setplot noise1",
                     f"wrdata noise_{tag}.txt onoise_spectrum"]
-    for code in range(8):
-        control += code_lines(code) + ["op"] + read(f"code_{code}") + balance(f"balance_{code}")
-
-    # every draw at code 100, the units at code 111, where each is selected
-    terms = []
-    control += code_lines(4) + ["op"] + read("nominal_4")
-    for device in parts:
-        for draw, alter, restore in perturbations(device, nominal):
-            name = f"term_{len(terms)}"
-            terms.append((device, draw, name))
-            control += alter + ["op"] + read(name) + restore
-    control += code_lines(7) + ["op"] + read("nominal_7")
-    for device in parts:
-        if device.bit is not None:
-            for draw, alter, restore in perturbations(device, nominal):
-                control += alter + ["op"] + read(f"unit_{device.label.replace('.', '_')}") + restore
+    more, terms = responses(nominal, parts)
+    control += more
 
     # offset in series with INP, taken as a threshold shift of every device on it
     inputs = [device for device in parts if getattr(device, "on_input", False)]
-    control += code_lines(4)
     control += [f"alter {device.handle} = {nominal[device.label] - OFFSET_STEP:.12g}" for device in inputs]
     control += ["op"] + read("offset")
     control += [f"alter {device.handle} = {nominal[device.label]:.12g}" for device in inputs]
-
     for supply in LINE_VDD:
         control += [f"alter v.xbench.vsupply dc = {supply}", "op"] + read(f"line_{round(supply * 100)}")
     control += [f"alter v.xbench.vsupply dc = {vdd}", "op"] + read("nominal_end")
-    values = printed(run(deck(header, netlist, vdd, temp, control, nodes), folder, f"fit_{tag}"))
-    mv = reader(values, f"fit_{tag}.log")
+    values = printed(run(deck(header, netlist, vdd, temp, 4, control, nodes), folder, f"fit_{tag}"))
 
-    center, full = mv("nominal_4"), mv("nominal_7")
+    # the units at code 111, where each is selected
+    units = [device for device in parts if device.bit is not None]
+    nodes7, nominal7 = points[7]
+    control7, unit_terms = responses(nominal7, units)
+    values7 = printed(run(deck(header, netlist, vdd, temp, 7, control7, nodes7), folder, f"fit_{tag}_units"))
+    unit_mv = {device.label: reader(values7, f"fit_{tag}_units.log")(name) for device, _, name in unit_terms}
+
+    mv = reader(values, f"fit_{tag}.log")
+    center, full = mv("nominal"), reader(values7, f"fit_{tag}_units.log")("nominal")
+    for name in ("nominal_end", "offset", *(f"line_{round(supply * 100)}" for supply in LINE_VDD)):
+        if abs(mv(name) - center) > RESPONSE_MV:
+            raise BenchError(f"{name} in fit_{tag}.log is {mv(name) - center:.3f} mV from code 100's "
+                             f"operating point, so it left the working one")
     if abs(mv("nominal_end") - center) > 1e-3:
         raise BenchError(f"VREF at code 100 moved by {mv('nominal_end') - center:.6f} mV over fit_{tag}")
     low, high = LINE_VDD
-    result = {"vdd": vdd, "temp": temp, "vref_mv": codes(values, f"fit_{tag}.log"),
+    result = {"vdd": vdd, "temp": temp, "vref_mv": [points[code][1]["vref_mv"] for code in range(8)],
               "g_os": (mv("offset") - center) / (1000 * OFFSET_STEP),
               "line_mv_per_v": (mv(f"line_{round(high * 100)}") - mv(f"line_{round(low * 100)}")) / (high - low),
               "terms": []}
     for device, draw, name in terms:
-        if device.bit is None:
-            response = mv(name) - center
-        else:
-            response = mv(f"unit_{device.label.replace('.', '_')}") - full
+        response = mv(name) - center if device.bit is None else unit_mv[device.label] - full
         sigma = device.draws[draw][0] if device.kind == "pnp" else device.sigma
         if abs(response) > RESPONSE_MV:
-            raise BenchError(f"{device.label} moved VREF by {response:.3f} mV for one sigma in fit_{tag}.log, "
+            raise BenchError(f"{device.label} moved VREF by {response:.3f} mV for one sigma in fit_{tag}, "
                              f"so that operating point left the working one")
         term = {"device": device.label, "block": device.cell, "draw": draw, "bit": device.bit,
                 "sigma": sigma, "mv": response}
@@ -289,40 +295,30 @@ def fit_curve(header, netlist, folder, vdd, resistors, body_tc, head_tc):
     """
     rows, body = [], []
     for celsius in CURVE_TEMPS:
-        tag = f"t{celsius}"
-        nodes, _ = operating_point(header, netlist, folder, tag, vdd, celsius)
-        control = []
-        for code in range(8):
-            control += code_lines(code) + ["op"] + read(f"code_{code}") + balance(f"balance_{code}")
-
         scale = body_tc[0] * (celsius - body_tc[2]) + body_tc[1] * (celsius - body_tc[2]) ** 2
         head = 1 + head_tc[0] * (celsius - head_tc[2]) + head_tc[1] * (celsius - head_tc[2]) ** 2
-        control += code_lines(4) + ["op"]
+        control = ["op"]
         for number, (device, _) in enumerate(resistors):
             control.append(f"let series_{number} = (v({device.path}.t1) - v({device.path}.t2))"
                            f" / @r.{device.path}.rend1[i] * {scale / head:.12g}")
-        for number, (device, nominal) in enumerate(resistors):
-            control += [f"let value = {nominal:.12g} + series_{number}", f"alter {device.handle} = value"]
+        for number, (device, resistance) in enumerate(resistors):
+            control += [f"let value = {resistance:.12g} + series_{number}", f"alter {device.handle} = value"]
         control += ["op"] + read("body_tc")
 
-        values = printed(run(deck(header, netlist, vdd, celsius, control, nodes), folder, f"fit_{tag}"))
-        rows.append(codes(values, f"fit_{tag}.log"))
-        body.append(reader(values, f"fit_{tag}.log")("body_tc"))
+        row = []
+        for code in range(8):
+            tag = f"t{celsius}_code{code}"
+            nodes, nominal = operating_point(header, netlist, folder, tag, vdd, celsius, code)
+            row.append(nominal["vref_mv"])
+            if code == 4:
+                values = printed(run(deck(header, netlist, vdd, celsius, 4, control, nodes), folder, f"body_{tag}"))
+                shift = reader(values, f"body_{tag}.log")("body_tc") - nominal["vref_mv"]
+                if abs(shift) > BODY_MV:
+                    raise BenchError(f"the body TC moved VREF by {shift:.3f} mV in body_{tag}.log, "
+                                     f"so that operating point left the working one")
+                body.append(nominal["vref_mv"] + shift)
+        rows.append(row)
     return {"vdd": vdd, "temps": list(CURVE_TEMPS), "vref_mv": rows, "body_tc_mv": body}
-
-
-def balance(name):
-    return [f"let {name} = v(xbench.xdut.vb) - v(xbench.xdut.va)", f"print {name}"]
-
-
-def codes(values, log):
-    """VREF at the eight codes, each with the amplifier's inputs balanced."""
-    mv = reader(values, log)
-    for code in range(8):
-        name = f"balance_{code}"
-        if name not in values or not abs(values[name]) < BALANCE_V:
-            raise BenchError(f"code {code} in {log} is off the working point: VB - VA {values.get(name)} V")
-    return [mv(f"code_{code}") for code in range(8)]
 
 
 def reader(values, log):

@@ -1,5 +1,6 @@
 import importlib.util
 import pathlib
+import re
 
 import pytest
 
@@ -20,7 +21,8 @@ def test_every_device_is_drawn_once():
 
 
 def test_unit_width_follows_the_schematic(tmp_path):
-    text = layout.SCHEMATIC.read_text().replace(".param wu=1.59", ".param wu=2.0")
+    text, count = re.subn(r"^\.param wu=[\d.]+", ".param wu=2.0", layout.SCHEMATIC.read_text(), flags=re.MULTILINE)
+    assert count == 1
     copy = tmp_path / "forvref_ea.spice"
     copy.write_text(text)
     groups, _ = layout.expand(layout.read_schematic(copy))

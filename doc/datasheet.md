@@ -193,13 +193,79 @@ da5c2d3), extracted EA with schematic core.
 
 ## Statistical model
 
-This section will hold the model's rows (model_sigma, model_agreement and model_yield) and its
-plot of the trimmed and untrimmed distributions.
+The model (forvref/model.py) writes VREF of one die as
+
+VREF(code, T, VDD) = VREF0(T) + G_os (V_os + V_cat(code, T)) + e_core + line (VDD - 1.8 V)
+
+where V_os is the EA's input offset, V_cat the CAT's input shift with its units' own mismatch, and
+e_core everything else. The model bench (forvref/model_bench.py) fits every term at each corner
+from operating points of the whole circuit in the same run. It reads each device's one-sigma
+response by moving that device's threshold, body resistance, or pnp IS and BF by the kit's own
+mismatch sigma for its size, and it finds VREF at all eight codes over -20 to 85 C, the line and
+the noise density. Then 10,000 dies with a fixed seed are trimmed as on the tester. No transistor
+Monte Carlo run is read.
+
+| figure | tt | ss_cold | source |
+|---|---|---|---|
+| untrimmed sigma, code 100, 1.8 V, 27 C | 2.666 mV | 2.859 mV | model |
+| trimmed sigma, 1.8 V, 27 C (model_sigma, at most 2.0 mV at tt) | 0.546 mV | 0.588 mV | model |
+| trimmed to untrimmed ratio (our row model_sigma_ratio, at most 0.40) | 0.205 | 0.206 | model |
+| yield within 1 % (6 mV) after trim (model_yield) | 100.00 % | 100.00 % | model |
+| trimmed sigma at the corner's own supply and temperature | 0.546 mV | 0.942 mV | model |
+| share within 9 mV at 1.5 V and -20 C (our row model_within_9mv) | | 100.00 % | model |
+| 5 to 95 % band of the sigma of a 40-die set | 0.419 to 0.763 mV | 0.402 to 0.875 mV | model |
+| step, mean of the seven | 1.603 mV | 1.495 mV | model |
+| G_os, VREF per volt of offset at INP | -5.62 | -5.62 | model |
+
+The largest terms at tt are the core's mirror (1.79 mV, mostly the upper device of each series
+pair), the core's resistor bodies (1.46 mV) and the EA's offset (1.28 mV). The pnp devices add
+0.30 and 0.24 mV (IS and BF) and the CAT units 0.11 mV.
+
+The 40 transistor dies of the trim bench read an untrimmed sigma of 2.246 mV, low against the
+model's 2.666 mV. The model's responses were checked against 40 Monte Carlo samples with only the
+MOS coefficients on (outside CI, reading each sample's drawn thresholds): they predict every sample
+to 7 uV rms. Those 40 seeds draw 1.66 mV from the MOS terms, where the population gives 2.21 mV, so
+the transistor figures are a low draw and the model's band says how far a 40-die set can fall.
+
+![distributions](distributions.png)
+
+VREF of the model's 10,000 dies (grey) and of the trim bench's 40 dies (red) before and after trim,
+at tt, 1.8 V and 27 C.
 
 ## Trim step
 
-This section will hold the solver's table of the optimal step and code range for one and three
-trim pieces.
+forvref/solver.py finds the separation of the 2^n settings of a CAT with n binary pieces that
+leaves the smallest sigma after the nearest setting is kept, by integrating the compensated
+distribution. The separation is in percent of the untrimmed sigma.
+
+| pieces | separation | improvement | paper's separation | paper's improvement |
+|---|---|---|---|---|
+| 1 | 159.6 % | 39.7 % | 158.5 % | 39.7 % |
+| 2 | 99.6 % | 65.5 % | 99.0 % | 65.5 % |
+| 3 | 58.6 % | 80.7 % | 58.2 % | 80.7 % |
+| 4 | 33.5 % | 89.3 % | 33.3 % | 89.3 % |
+| 5 | 18.8 % | 94.1 % | 18.7 % | 94.1 % |
+
+The paper is P. Wilson and R. Wilcock, "Optimal Sizing of Configurable Devices to Reduce
+Variability in Integrated Circuits" (DATE 2009), Table 1 in Section 4. Its separations for one and
+three pieces print as 158.5 % and 58.2 %. For one piece the optimum is exactly 2 sqrt(2/pi) =
+159.6 % of sigma, so we take the printed figures as rounded low. The curve is flat near the
+optimum, which is why the improvements agree.
+
+forvref has three pieces, so the step is sized to 0.586 of the model's untrimmed sigma at tt, 0.586
+x 2.67 mV = 1.56 mV. The CAT unit of 1.86 um gives 1.60 mV. The model's records (below) show how
+little the trimmed sigma depends on the exact step near there.
+
+| step | trimmed sigma | yield within 6 mV |
+|---|---|---|
+| 0.80 mV | 1.884 mV | 96.93 % |
+| 1.20 mV | 0.984 mV | 99.79 % |
+| 1.60 mV (design) | 0.546 mV | 100.00 % |
+| 2.00 mV | 0.593 mV | 100.00 % |
+| 3.21 mV | 0.954 mV | 100.00 % |
+| 6.41 mV | 1.837 mV | 100.00 % |
+
+The trim picks code 100 for 24 % of the dies and the end codes 000 and 111 for 1.4 % and 7.1 %.
 
 ## Limits of the design
 

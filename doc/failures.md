@@ -287,6 +287,39 @@ Magic's extraction and netgen's LVS) on the GDS that layout/forvref_ea.py writes
   wiring to 209 fF and moved the margins by less than 1.5 degrees. Neither was kept. The sign-off
   corners keep 68 degrees or more, and the two crossings stay open in signoff/pending.
 
+## Model and trim step
+
+- **False operating points in the model's fit.** The first model bench took one transient operating
+  point per condition and reached the other codes and temperatures by `op` from its nodesets. At
+  -20 C and at 10 C some codes landed on a second DC solution, about 560 mV with the amplifier's
+  inputs 5 mV apart, or on the zero-current state. A DC sweep of temperature from the 27 C point
+  jumped to the same state at -20 C. Leaving the trim nets out of the nodesets was not enough (code
+  001 at -20 C still read 558 mV, with every unit gate where its code puts it). Every code and
+  temperature now gets its own transient operating point (`optran`), and only the one-sigma steps
+  start from nodesets of their own code, which keeps every reading within 5 mV of its code's point.
+- **Tolerances.** At reltol = 1e-7 a transient operating point took 10 s instead of 2.4 s, and many
+  `op` runs fell back to gmin stepping. The transient operating points run at the project's
+  tolerances, and only the one-sigma steps at reltol = 1e-6 and vntol = 0.1 nV.
+- **Poly body TC from a sensitivity.** Putting the body TC back as the common body sensitivity at one
+  temperature times the kit's tc1 and tc2 gave 42 ppm/C at tt, code 111, where the tc bench reads
+  49 ppm/C, and up to 13 ppm/C less at ss_cold. The sensitivity is a small difference of large
+  terms and moves with temperature. The model bench now alters every head by the body's change at
+  each temperature, divided by the head's own TC, and agrees with the tc bench to 1.2 ppm/C at
+  every code (model bench and tc bench at 27959c6).
+- **Trim step sized from a low 40-die draw.** The step was sized to 0.586 of the 2.26 mV untrimmed
+  sigma of 40 transistor samples. The model's 10,000 dies give 2.67 mV at tt. Its responses predict
+  each of 40 Monte Carlo samples with only the MOS coefficients on to 7 uV rms (a check outside CI
+  that read those samples' drawn thresholds), so the model is right and the 40 seeds are a low draw
+  (1.66 mV against 2.21 mV from the MOS terms alone). With the old step the model's trimmed sigma was
+  0.615 mV. The CAT unit was widened from 1.59 to 1.86 um, so the step is now 1.60 mV at tt, and the
+  model's trimmed sigma is 0.546 mV.
+- **cat_scale estimated from the model alone.** Scaling the fitted steps by four in the model's
+  records gave a trimmed sigma of 1.84 mV, under the 2.0 mV that the fault must break, so the fault
+  looked uncatchable by model_sigma. On the circuit, units four times wider take more of the tail
+  current and the step grows five times, to 8.0 mV, and the model bench on the patched copy reads
+  2.20 mV (ratio 0.83, superposition error 4.5 mV). The fault is run through the bench, never
+  through scaled steps.
+
 ## Open
 
 - **Start-up settling.** Every start and wake of the waves bench (`make waves`, 8 conditions, codes
