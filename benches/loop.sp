@@ -38,6 +38,11 @@ rpc_hold pccore vdd {1 + (1-pc)*1e12}
 rpcb_link pcb pcbcore {1 + pc*1e12}
 rpcb_hold pcbcore 0 {1 + (1-pc)*1e12}
 
+* With PC held on from the supply ramp, the transient operating point can stay
+* in the zero-current state, so the core's nodes get a guess near the working
+* point, as in the noise bench.
+.nodeset v(xcore.e2)=0.7 v(vb)=0.75 v(va)=0.75
+
 vprobe vg vgdrive dc 0 ac 0
 iprobe 0 vg dc 0 ac 0
 

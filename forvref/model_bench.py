@@ -28,6 +28,9 @@ RESPONSE_MV = 5.0
 BODY_MV = 20.0
 NODE = re.compile(r"^(\S+) = (\S+)$")
 SHOWMOD = re.compile(r"^\s+(\w+)\s+(\S+)\s*$")
+# A power-up ramp of 10 us, 60 us long, ahead of each operating point; the start-up has
+# released and VREF has settled to well under 1 uV of a 200 us one by then.
+OPTRAN = "optran 0 0 0 0.1u 60u 10u"
 # tight enough that a one-sigma step of the largest device is read to 0.1 %
 OPTIONS = ".option reltol=1e-6 vntol=1e-10 abstol=1e-15"
 
@@ -89,6 +92,10 @@ def devices(netlist, kit):
     return found
 
 
+def code_lines(code):
+    return [f"alter vt{bit} dc = {(code >> bit) & 1}" for bit in range(3)]
+
+
 def deck(header, netlist, vdd, temp, code, control, nodesets=None):
     """The template with a control block; with nodesets, at the tolerances of the fit."""
     text = compose(TEMPLATE, ROOT, header, netlist, {"vdd": vdd, "code": code}, temp)
@@ -119,7 +126,7 @@ def operating_point(header, netlist, folder, tag, vdd, temp, code, parts=()):
     solution near the working point, and an operating point from another code's nodesets can
     land on one that reads 560 mV.
     """
-    control = ["optran 0 0 0 0.1u 200u 10u", "op", f"print all > nodes_{tag}.txt",
+    control = [OPTRAN, "op", f"print all > nodes_{tag}.txt",
                "let sheet = const.sheet", "print sheet"]
     resistors = [device for device in parts if device.kind == "resistor"]
     pnps = [device for device in parts if device.kind == "pnp"]
@@ -136,14 +143,8 @@ def operating_point(header, netlist, folder, tag, vdd, temp, code, parts=()):
     log = run(deck(header, netlist, vdd, temp, code, control), folder, f"points_{tag}")
 
     values = printed(log)
-    nodes = {name: value for name, value in printed(pathlib.Path(folder, f"nodes_{tag}.txt").read_text()).items()
-             if "#" not in name}
-    vref = nodes.get("vref")
-    if vref is None or not 0.5 < vref < 0.7:
-        raise BenchError(f"the operating point at {vdd} V, {temp} C, code {code} is not the regulating one: "
-                         f"VREF {vref}")
-
-    nominal = {"vref_mv": 1000 * vref, "values": values}
+    nodes = node_voltages(folder, tag, f"{vdd} V, {temp} C, code {code}")
+    nominal = {"vref_mv": 1000 * nodes["vref"]}
     for device in parts:
         if device.kind == "mos":
             key = device.handle
@@ -178,6 +179,19 @@ def operating_point(header, netlist, folder, tag, vdd, temp, code, parts=()):
         raise BenchError(f"no sheet resistance in points_{tag}.log")
     nominal["sheet"] = values["sheet"]
     return nodes, nominal
+
+
+def node_voltages(folder, tag, where):
+    """The nodes that `print all` wrote, checked for a regulating VREF."""
+    path = pathlib.Path(folder, f"nodes_{tag}.txt")
+    try:
+        nodes = {name: value for name, value in printed(path.read_text()).items() if "#" not in name}
+    except OSError as error:
+        raise BenchError(f"no operating point at {where}: {error.strerror} ({path.name})") from None
+    vref = nodes.get("vref")
+    if vref is None or not 0.5 < vref < 0.7:
+        raise BenchError(f"the operating point at {where} is not the regulating one: VREF {vref}")
+    return nodes
 
 
 def perturbations(device, nominal):
@@ -305,18 +319,23 @@ def fit_curve(header, netlist, folder, vdd, resistors, body_tc, head_tc):
             control += [f"let value = {resistance:.12g} + series_{number}", f"alter {device.handle} = value"]
         control += ["op"] + read("body_tc")
 
+        # every code's own transient operating point, in one run
+        tag = f"t{celsius}"
+        points = [OPTRAN]
+        for code in range(8):
+            points += code_lines(code) + ["op", f"print all > nodes_{tag}_code{code}.txt"]
+        run(deck(header, netlist, vdd, celsius, 0, points), folder, f"points_{tag}")
         row = []
         for code in range(8):
-            tag = f"t{celsius}_code{code}"
-            nodes, nominal = operating_point(header, netlist, folder, tag, vdd, celsius, code)
-            row.append(nominal["vref_mv"])
+            nodes = node_voltages(folder, f"{tag}_code{code}", f"{vdd} V, {celsius} C, code {code}")
+            row.append(1000 * nodes["vref"])
             if code == 4:
                 values = printed(run(deck(header, netlist, vdd, celsius, 4, control, nodes), folder, f"body_{tag}"))
-                shift = reader(values, f"body_{tag}.log")("body_tc") - nominal["vref_mv"]
+                shift = reader(values, f"body_{tag}.log")("body_tc") - row[-1]
                 if abs(shift) > BODY_MV:
                     raise BenchError(f"the body TC moved VREF by {shift:.3f} mV in body_{tag}.log, "
                                      f"so that operating point left the working one")
-                body.append(nominal["vref_mv"] + shift)
+                body.append(row[-1] + shift)
         rows.append(row)
     return {"vdd": vdd, "temps": list(CURVE_TEMPS), "vref_mv": rows, "body_tc_mv": body}
 

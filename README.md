@@ -122,7 +122,7 @@ README keep it, and it adds about 4 % to the Miller capacitance.
 | schematic | all five blocks as transistors (cells/) |
 | simulation | every bench of the specification runs in `signoff run` at tt, ss_cold and ff_hot; crossings, 5 C TC and waveforms as make targets |
 | layout, extraction, DRC, LVS | the error amplifier is drawn, clean in DRC and matched in LVS, and simulated from its extraction; the core, start-up, power-down network and filter are not drawn yet |
-| model, solver, datasheet | not started |
+| model, solver, datasheet | the statistical model and its bench (forvref/model.py, forvref/model_bench.py), the optimal-separation solver (forvref/solver.py) and doc/datasheet.md with the trim procedure |
 
 What is not met or not built yet is listed in signoff/pending, one row each, with its reason.
 
@@ -147,7 +147,8 @@ make test
 
 `make test` runs the unit tests, draws the EA and then runs `signoff run` on each configuration in
 signoff/. The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Magic (which draws the
-kit's devices for the layout), Python 3 with pytest and gdstk, and `signoff`, the sign-off command
+kit's devices for the layout), Python 3 with pytest and gdstk (numpy and matplotlib for the
+plots), and `signoff`, the sign-off command
 of this machine, which holds every figure to the specification's limits in
 signoff/forvref.limits.toml. Its last line is the verdict, and only SIGNOFF PASS means signed off.
 SIGNOFF OPEN means that everything that failed is listed in signoff/pending. While a block is being
@@ -165,6 +166,9 @@ designed, one bench can be run at one corner with
 | `make tables` | the gm/ID tables in tables/ from the kit's models (scripts/gmid_tables.py) |
 | `make layout` | the EA's GDS in build/gds/ (layout/forvref_ea.py); `make test` and the make targets that simulate run it first |
 | `make layout-plot` | doc/ea_layout.png from that GDS (scripts/plot_layout.py) |
+| `make plots` | the datasheet's plots in doc/: VREF against temperature, the wake, the loop, and the model's distributions beside the trim bench's 40 dies |
+| `make model-records` | the model's trim-code histogram and its yield against the step size, from the last model bench run at tt |
+| `python3 -m forvref.solver` | the optimal step of a CAT with one to five binary pieces |
 
 scripts/core_netlist.py types out cells/forvref_core.spice, whose mirror is rows of unit devices.
 

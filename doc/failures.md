@@ -320,6 +320,11 @@ Magic's extraction and netgen's LVS) on the GDS that layout/forvref_ea.py writes
   2.20 mV (ratio 0.83, superposition error 4.5 mV). The fault is run through the bench, never
   through scaled steps.
 
+- **Loop bench with PC held on.** After the CAT unit was widened, the loop bench's transient
+  operating point stayed in the zero-current state at tt with PC held on, in 3 of its 9 runs of the
+  PC row (`.ci/run` at d1c71d4). The bench now gives the core's nodes a guess near the working
+  point, as the noise bench does, and all 18 runs regulate.
+
 ## Open
 
 - **Start-up settling.** Every start and wake of the waves bench (`make waves`, 8 conditions, codes

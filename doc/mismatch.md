@@ -28,10 +28,10 @@ cells that the whole sign-off run of that commit signed.
 The figures in parentheses are sensitivity estimates. The amplifier's term splits into 0.63 mV from
 its lvt PMOS load and 1.08 mV from its lvt NMOS input pair, and the standard devices add 0.08 mV.
 The trim bench of the same commit's sign-off run read an untrimmed sigma of 2.16 mV over its own 40
-samples, against the 3.5 mV cap. The CAT step was sized before the last start-up change, from
-2.26 mV in the same script (1.32 mV at VREF, 0.586 of it), and is kept as a design constant: the
-two figures differ by less than the scatter of a 40-sample sigma, because adding devices to the
-start-up changes the order of the mismatch draws.
+samples, against the 3.5 mV cap. The CAT step was first sized from 2.26 mV in the same script (1.32 mV at
+VREF, 0.586 of it). It is now sized from the statistical model's 10,000 dies, which give 2.67 mV
+at tt with the extracted EA, so the step is about 1.6 mV (the datasheet, section Statistical
+model). The 40 seeds of this script draw low, and the model's responses predict each of them.
 
 The MP_A against MP_B term is twice its budget. The budget took it as the pair's mismatch seen
 through the change of delta-VBE alone, U_T times the current ratio error times G_os, which is about
