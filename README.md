@@ -39,48 +39,53 @@ the mirror current passes a VBE/R threshold, and stays released until PD rises o
 ## Results
 
 Every figure below comes from the extracted error amplifier, with the core, start-up, power-down
-network and filter as schematics. They are from one run of `.ci/run` on a clean clone with an empty
-HOME at commit 1adc003 on 2026-12-25, in which `signoff run signoff/forvref.toml` ended SIGNOFF OPEN
-with only the model's rows open and `signoff run signoff/forvref_ea.toml` ended SIGNOFF PASS. The
-schematic column gives the same row from the whole run at commit 4f80797, before the EA was drawn.
-Trim samples are 40 fixed seeds at tt and at ss_cold.
+network and filter as schematics, and the model's from the model bench on the same netlists. They
+are from one run of `.ci/run` on a clean clone with an empty HOME at commit 7b5e0db on
+2026-12-25, in which `signoff run signoff/forvref.toml` and `signoff run signoff/forvref_ea.toml`
+both ended SIGNOFF PASS. Trim samples are 40 fixed seeds at tt and at ss_cold, and the model's are
+10,000 dies with one fixed seed.
 
-| row | limit | extracted EA | schematic | where |
-|---|---|---|---|---|
-| function_typical (VREF, code 100, ramps of 1 us and 100 us) | 594 to 606 mV | 599.76 mV | 599.77 mV | tt |
-| startup (codes 000, 100, 111, both ramps) | 570 to 630 mV | 591.01 to 603.73 mV | 591.01 to 603.70 mV | all three corners |
-| trimmed_sigma (40 samples) | at most 2.0 mV | 0.373 mV | 0.385 mV | tt |
-| untrimmed_sigma (code 100, the same 40 samples) | reported; our cap 3.5 mV | 2.246 mV | 2.169 mV | tt |
-| sigma_ratio (goal) | at most 0.40 | 0.166 | 0.177 | tt |
-| slow_cold_within_9mv (40 samples) | at least 0.95 | 1.00 (40 of 40) | 1.00 | ss_cold |
-| tc_box (codes 000, 011, 100, 111) | at most 75 ppm/C | 13.4 to 57.1 ppm/C (worst ss_cold, code 000) | 13.5 to 57.0 ppm/C | all three corners |
-| tc_box_resistor_tc (our row, poly TC put back) | at most 75 ppm/C | 8.5 to 49.2 ppm/C (worst tt, code 111) | 8.6 to 49.1 ppm/C | all three corners |
-| supply_current | at most 24 uA | 18.34 uA | 18.34 uA | tt |
-| pd_current | at most 100 nA | 2.49 nA | 2.43 nA | ff_hot |
-| wake_error (codes 000, 100, 111) | at most 0.6 mV | 0.030 (tt), 0.382 (ss_cold), 0.041 mV (ff_hot) | 0.018, 0.307, 0.022 mV | |
-| loop_phase_margin (codes 000, 100, 111) | at least 45 deg | 77.6 (tt), 69.4 (ss_cold), 88.5 deg (ff_hot) | 78.8, 71.0, 89.8 deg | |
-| loop_pc_phase_margin (our row, PC held on) | at least 45 deg | 76.0 (tt), 68.2 (ss_cold), 86.9 deg (ff_hot) | 77.3, 69.5, 88.1 deg | |
-| start_mismatch_ramp, start_mismatch_wake (our rows, 40 samples at -20 C) | 570 to 630 mV | 589.1 to 601.2 mV after the ramp, 597.6 to 608.6 mV after the wake | 589.4 to 600.7, 598.3 to 608.0 mV | ss at 1.5 V, ff at 1.98 V |
-| trim_monotonic (smallest rising step) | at least 0.1 mV | 1.31 (tt), 1.05 (ss_cold), 1.67 mV (ff_hot) | 1.30, 1.03, 1.66 mV | |
-| psrr_10k (stretch) | at least 40 dB | 52.1 (tt), 43.2 (ss_cold), 51.0 dB (ff_hot) | 52.5, 43.9, 50.7 dB | |
-| noise, 10 Hz to 100 kHz (stretch) | at most 80 uVrms | 126.0 (tt), 123.0 (ss_cold), 125.2 uVrms (ff_hot), missed | 124.4, 122.3, 123.7 uVrms | |
-| model_sigma, model_agreement, model_yield | | not built | | |
+| row | limit | figure | where |
+|---|---|---|---|
+| function_typical (VREF, code 100, ramps of 1 us and 100 us) | 594 to 606 mV | 599.90 mV | tt |
+| startup (codes 000, 100, 111, both ramps) | 570 to 630 mV | 589.90 to 604.62 mV | all three corners |
+| trimmed_sigma (40 samples) | at most 2.0 mV | 0.498 mV | tt |
+| untrimmed_sigma (code 100, the same 40 samples) | reported; our cap 3.5 mV | 2.478 mV | tt |
+| sigma_ratio (goal) | at most 0.40 | 0.201 | tt |
+| slow_cold_within_9mv (40 samples) | at least 0.95 | 1.00 (40 of 40) | ss_cold |
+| tc_box (codes 000, 011, 100, 111) | at most 75 ppm/C | 11.1 to 61.4 ppm/C (worst ss_cold, code 000) | all three corners |
+| tc_box_resistor_tc (our row, poly TC put back) | at most 75 ppm/C | 8.4 to 53.2 ppm/C (worst tt, code 111) | all three corners |
+| supply_current | at most 24 uA | 18.34 uA | tt |
+| pd_current | at most 100 nA | 2.50 nA | ff_hot |
+| wake_error (codes 000, 100, 111) | at most 0.6 mV | 0.030 (tt), 0.382 (ss_cold), 0.042 mV (ff_hot) | |
+| loop_phase_margin (codes 000, 100, 111) | at least 45 deg | 77.4 (tt), 69.2 (ss_cold), 88.3 deg (ff_hot) | |
+| loop_pc_phase_margin (our row, PC held on) | at least 45 deg | 75.9 (tt), 68.3 (ss_cold), 86.7 deg (ff_hot) | |
+| start_mismatch_ramp, start_mismatch_wake (our rows, 40 samples at -20 C) | 570 to 630 mV | 587.8 to 600.0 mV after the ramp, 597.7 to 609.2 mV after the wake | ss at 1.5 V, ff at 1.98 V |
+| trim_monotonic (smallest rising step) | at least 0.1 mV | 1.56 (tt), 1.26 (ss_cold), 1.96 mV (ff_hot) | |
+| model_sigma (model, 10,000 dies) | at most 2.0 mV | 0.546 mV | tt |
+| model_agreement (goal) | at most 0.20 | 0.096 (0.546 against 0.498 mV) | tt |
+| model_yield (stretch, within 6 mV after trim) | | 100.00 % | tt |
+| model_sigma_ratio (our row) | at most 0.40 | 0.205 | tt |
+| model_within_9mv (our row, 1.5 V, -20 C) | at least 95 % | 100.00 % | ss_cold |
+| psrr_10k (stretch) | at least 40 dB | 52.4 (tt), 43.2 (ss_cold), 50.6 dB (ff_hot) | |
+| noise, 10 Hz to 100 kHz (stretch) | at most 80 uVrms | 126.3 (tt), 123.0 (ss_cold), 125.1 uVrms (ff_hot), missed | |
 
 The EA alone (signoff/forvref_ea.toml, extracted, code 100) has an open-loop gain of 79.1 to
 81.8 dB at 1 Hz with the core's bias and 9 pF on its output. The planted faults are caught:
-cat_weights (adjustment units wired 1, 4, 2) by trim_monotonic, ea_layout by LVS. The loop has a
-DC gain of 70.9 to 73.7 dB and crosses over at 63 to 75 kHz at the three corners.
+cat_weights (adjustment units wired 1, 4, 2) by trim_monotonic, cat_scale (W_U four times too wide)
+by model_sigma, and ea_layout by LVS. The loop has a DC gain of 70.6 to 73.6 dB and crosses over at
+66 to 74 kHz at the three corners.
 
-At tt the eight codes read 594.22, 595.72, 597.08, 598.43, 599.77, 601.10, 602.43 and 603.74 mV
-(codes bench), so the step is 1.31 to 1.36 mV. It was sized to 0.586 of the schematic's 2.26 mV
-untrimmed sigma (see doc/mismatch.md). The first step reads larger because code 000 is read in the
-first wake after a power-up, which settles more slowly.
+At tt the eight codes read 593.27, 595.06, 596.68, 598.30, 599.90, 601.49, 603.07 and 604.63 mV
+(codes bench), so the step is 1.56 to 1.78 mV. The first step reads larger because code 000 is read
+in the first wake after a power-up, which settles more slowly. The step is 0.586 of the model's
+untrimmed sigma at tt (2.67 mV over 10,000 dies), as the solver gives for three binary pieces. The
+model, its fit and the solver are described in doc/datasheet.md, sections Statistical model and
+Trim step.
 
-Outside CI, with the extracted EA, the crossings of process, supply, temperature and passives are
-in doc/crossings.md. Every crossing starts and regulates, but the fast process with high passives
-misses the wake row (1.12 mV) and the slow process with low passives the phase margin (44.9
-degrees), both listed in signoff/pending. The box TC in 5 C steps (doc/tc_fine.md) and the mismatch
-terms (doc/mismatch.md) are still the schematic's.
+Outside CI, the crossings of process, supply, temperature and passives are in doc/crossings.md.
+The box TC in 5 C steps (doc/tc_fine.md) and the mismatch terms (doc/mismatch.md) are still the
+schematic's, with the first CAT unit of 1.59 um.
 
 ## Layout
 
@@ -176,29 +181,30 @@ scripts/core_netlist.py types out cells/forvref_core.spice, whose mirror is rows
 
 | bench | what it does | ngspice runs | core-minutes | longest run (s) |
 |---|---|---|---|---|
-| function | VREF 100 us after a supply ramp of 1 us or 100 us, at a given code | 20 | 1.4 | 7 |
-| trim | every code read 30 us after a wake at 1.8 V and 27 C, the nearest kept, then read 100 us after a supply ramp at the corner (forvref/trim_bench.py) | 120 | 35.3 | 29 |
-| codes | the eight-code table, each code read 30 us after a wake, and the smallest step | 3 | 1.4 | 29 |
-| start | a supply ramp at code 000 and a wake at code 111, VREF read 40 us after each | 80 | 8.8 | 12 |
-| tc | box TC from -20 to 85 C in 15 C steps, each point a supply ramp read at 50 and 60 us, as ngspice sees it and with the poly body's TC put back (forvref/tc_bench.py) | 12 | 8.1 | 46 |
-| supply | supply current from a transient, after the precharge window | 1 | 0.1 | 4 |
-| pd | supply current in power-down, from a transient | 1 | 0.1 | 4 |
-| wake | largest VREF error from 30 to 200 us after PD falls | 9 | 1.2 | 9 |
-| loop | loop gain broken at VG with a Tian probe, every gate load kept on VG, with PC off and held on | 18 | 4.3 | 18 |
-| psrr | supply rejection at 10 kHz | 3 | 0.6 | 13 |
-| noise | .noise from 10 Hz to 100 kHz, plus 4kT/R of every poly resistor through its own transfer function (forvref/noise_bench.py) | 6 | 1.3 | 14 |
+| function | VREF 100 us after a supply ramp of 1 us or 100 us, at a given code | 20 | 1.2 | 5 |
+| trim | every code read 30 us after a wake at 1.8 V and 27 C, the nearest kept, then read 100 us after a supply ramp at the corner (forvref/trim_bench.py) | 120 | 33.4 | 25 |
+| codes | the eight-code table, each code read 30 us after a wake, and the smallest step | 3 | 1.2 | 24 |
+| start | a supply ramp at code 000 and a wake at code 111, VREF read 40 us after each | 80 | 7.7 | 7 |
+| tc | box TC from -20 to 85 C in 15 C steps, each point a supply ramp read at 50 and 60 us, as ngspice sees it and with the poly body's TC put back (forvref/tc_bench.py) | 12 | 6.9 | 37 |
+| supply | supply current from a transient, after the precharge window | 1 | 0.0 | 2 |
+| pd | supply current in power-down, from a transient | 1 | 0.1 | 3 |
+| wake | largest VREF error from 30 to 200 us after PD falls | 9 | 1.1 | 8 |
+| loop | loop gain broken at VG with a Tian probe, every gate load kept on VG, with PC off and held on | 18 | 3.5 | 13 |
+| psrr | supply rejection at 10 kHz | 3 | 0.5 | 10 |
+| noise | .noise from 10 Hz to 100 kHz, plus 4kT/R of every poly resistor through its own transfer function (forvref/noise_bench.py) | 6 | 0.9 | 10 |
+| model | the model's fit: operating points at every code over temperature, one-sigma responses of every device at the trim and corner conditions, then 10,000 dies (forvref/model_bench.py) | 62 | 7.4 | 22 |
 | ea gain | the EA alone: open-loop gain at 1 Hz with the core's bias and VG load (signoff/forvref_ea.toml) | 3 | 0.0 | under 1 |
-| all | | 276 | 62.5 | 46 |
+| all | | 338 | 63.7 | 37 |
 
-The core-minutes come from the ngspice logs of the `.ci/run` at commit 1adc003
+The core-minutes come from the ngspice logs of the `.ci/run` at commit 7b5e0db
 (`python3 scripts/core_minutes.py build/signoff/forvref/spec`): each run uses one thread and writes
 its log as it goes, so the time from the log's creation to its last change is that run's time on one
 core. The planted fault cat_weights draws the EA again and reruns the codes bench at the three
-corners, 3 runs and 1.2 core-minutes more, and ea_layout takes a few seconds of Magic and netgen.
-The EA's DRC, extraction and LVS take about 20 s. The longest single run is a TC run of 16
-transients, 46 s on one core. That `.ci/run` took 8.8 minutes on 8 cores on a clean clone with an
-empty HOME, about 64 core-minutes in all, so a machine with two cores needs about 35 minutes. The
-extracted EA made the benches about 20 % slower than the schematic's 52 core-minutes.
+corners, cat_scale draws it again and reruns the model bench at tt (about 3.5 more core-minutes
+between them and 207 s of the run), and ea_layout takes a few seconds of Magic and netgen. The EA's
+DRC, extraction and LVS take about 20 s. That `.ci/run` took 14.0 minutes on 8 cores on a clean
+clone with an empty HOME, about 69 core-minutes in all, so a machine with two cores needs about 40
+minutes.
 
 Every bench feeds the pins through 1 kohm and the supply through 10 ohm, and loads VREF with 5 pF.
 Benches that start from a supply ramp run their transient with uic, from all nodes at 0 V, because

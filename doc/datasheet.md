@@ -3,7 +3,7 @@
 forvref is a 0.600 V reference hard macro on SKY130 for the column ADCs of an image sensor. It is a
 Banba current-mode bandgap (pnp_05v5 devices at 1:8, res_xhigh_po resistors) closed by a two-stage
 Miller error amplifier (EA). One input device of the EA is a configurable analogue transistor, so
-three trim pins select one of eight codes, about 1.3 mV apart at tt, with no logic on the die. The
+three trim pins select one of eight codes, about 1.6 mV apart at tt, with no logic on the die. The
 output leaves through an RC filter and must only drive a capacitive load. A power-down pin parks
 every node, and on the next wake a precharge window brings VREF close to its final value so that it
 can be read 30 us after PD falls.
@@ -42,29 +42,27 @@ passive spread from the specification:
 
 ## Where the figures come from
 
-Only the error amplifier is drawn so far. Every figure below is simulated in ngspice 45 with the
-EA's extracted netlist (capacitance only) and the core, start-up, power-down network and filter as
-schematics with estimated wire loads between blocks. The runs are:
+Only the error amplifier is drawn so far. Every transistor figure below is simulated in ngspice 45
+with the EA's extracted netlist (capacitance only) and the core, start-up, power-down network and
+filter as schematics with estimated wire loads between blocks. The model's figures come from the
+model bench on the same netlists. The runs are:
 
 | run | command | commit |
 |---|---|---|
-| CI | `.ci/run` on a clean clone, which runs `signoff run signoff/forvref.toml` (ended SIGNOFF OPEN with only the model's rows open) | 1adc003 |
-| plots | `make plots`, that is `signoff sim signoff/forvref.toml tc`, `wake` and `loop` at tt, ss_cold and ff_hot, then the plot scripts | da5c2d3 |
-| currents | `signoff sim signoff/forvref.toml supply pd --corner tt,ss_cold,ff_hot` | f196c06 |
-| crossings | `make crossings` | f979db0 |
-
-Between 1adc003 and da5c2d3 only the layout script changed (how the CAT's end dummies are sized and
-how Magic's cells are cleared), and the plots and currents runs reproduce every figure that they
-share with the CI run.
+| CI | `.ci/run` on a clean clone, which runs `signoff run` on signoff/forvref.toml and signoff/forvref_ea.toml (both ended SIGNOFF PASS) | 7b5e0db |
+| plots | `make plots`, that is `signoff sim signoff/forvref.toml` with tc, wake and loop at tt, ss_cold and ff_hot and model and trim at tt, then the plot scripts | 7b5e0db |
+| currents | `signoff sim signoff/forvref.toml supply pd --corner tt,ss_cold,ff_hot` | 7b5e0db |
+| crossings | `make crossings` | 7b5e0db |
+| waves | `make waves`, with the first CAT unit of 1.59 um | f979db0 |
 
 ## Supply current
 
 | mode | tt | ss_cold | ff_hot | limit | run |
 |---|---|---|---|---|---|
 | awake, after the precharge window | 18.34 uA | 15.78 uA | 21.50 uA | at most 24 uA at tt | CI (tt), currents |
-| power-down | 0.98 nA | 0.86 nA | 2.49 nA | at most 100 nA at ff_hot | CI (ff_hot), currents |
+| power-down | 0.98 nA | 0.86 nA | 2.50 nA | at most 100 nA at ff_hot | CI (ff_hot), currents |
 | precharge window, average | 26.8 uA | 18.4 uA | 35.7 uA | | plots |
-| precharge window, highest after its first 0.5 us | 63 uA | 43 uA | 85 uA | | plots |
+| precharge window, highest after its first 0.5 us | 63 uA | 43 uA | 84 uA | | plots |
 
 All are at code 100 and taken from transients. The window's figures come from the wake bench's
 decks, rerun with the supply current saved. As PD falls, the supply also delivers a spike of a few
@@ -75,24 +73,25 @@ parked nodes. The benches feed the supply through 10 ohm.
 
 When PD falls, the parks release, the start-up kicks the mirror on, and the precharge window (PC)
 opens within 0.1 us. During the window a copy of the output mirror, 4.1 times MP_O, drives
-VREF through R3/k. PC closes after 10.4 us at tt, 11.4 us at ss_cold and 9.8 us at ff_hot, and the
+VREF through R3/k. PC closes after 10.5 us at tt, 11.5 us at ss_cold and 9.9 us at ff_hot, and the
 filter then settles the last few millivolts on its own. VREF is read 30 us after PD falls.
 
 From a supply ramp with PD low, the start-up releases 2.4 to 8.9 us after the ramp at the corners
 and crossings, and VREF then settles within 1 % in 9.1 to 36.4 us (`make waves` at f979db0,
-extracted EA with schematic core). The startup row reads VREF 100 us after the ramp.
+extracted EA with schematic core and the first CAT unit of 1.59 um). The startup row reads VREF 100 us after the ramp.
 
 The filter time constant is tau = (R3 + R_F)(C_F + C_load). At ss_cold, with res and cap high, we
-read R3 + R_F = 238.5 kohm and C_F = 8.99 pF from the kit's models in ngspice, so with the 5 pF load
+read R3 + R_F = 238.5 kohm and C_F = 8.99 pF from the kit's models in ngspice (a short deck run
+outside CI and not kept), so with the 5 pF load
 and 30 fF of wiring tau = 3.34 us (2.71 us at tt). ngspice gives res_xhigh_po no temperature
 coefficient. With the body's tc1 and tc2 from the kit's model card, R rises by 12.3 % at -20 C and
 tau becomes 3.76 us, still under the specification's 4 us.
 
 | figure | tt | ss_cold | ff_hot | limit | run |
 |---|---|---|---|---|---|
-| largest error from 30 us after PD falls, codes 000, 100 and 111 | 0.030 mV | 0.382 mV | 0.041 mV | at most 0.6 mV | CI |
-| precharge window | 10.4 us | 11.4 us | 9.8 us | | plots |
-| highest VREF during the window | 677 mV | 648 mV | 689 mV | | plots |
+| largest error from 30 us after PD falls, codes 000, 100 and 111 | 0.030 mV | 0.382 mV | 0.042 mV | at most 0.6 mV | CI |
+| precharge window | 10.5 us | 11.5 us | 9.9 us | | plots |
+| highest VREF during the window | 679 mV | 649 mV | 691 mV | | plots |
 
 Note that VREF overshoots by up to 90 mV during the window, 5 to 10 us after PD falls. The ADC
 must not use VREF before the reading time.
@@ -101,7 +100,7 @@ must not use VREF before the reading time.
 
 VREF after PD falls at codes 000, 100 and 111 (the three curves lie on top of each other), above,
 and its distance from the final value, below, with the 0.6 mV band shaded and the 30 us reading
-time dashed. Run plots (`make plots`, commit da5c2d3), extracted EA with schematic core.
+time dashed. Run plots (`make plots`, commit 7b5e0db), extracted EA with schematic core.
 
 ## Trim procedure
 
@@ -119,54 +118,58 @@ input to VSS.
 7. Keep the code whose reading is nearest 0.600 V. If two codes are equally near, keep the lower
    one.
 
-For example, a nominal part at tt reads 594.22, 595.72, 597.08, 598.43, 599.77, 601.10, 602.43 and
-603.74 mV at codes 000 to 111 (CI, codes bench), so code 100 is kept with an error of -0.23 mV.
+For example, a nominal part at tt reads 593.27, 595.06, 596.68, 598.30, 599.90, 601.49, 603.07 and
+604.63 mV at codes 000 to 111 (CI, codes bench), so code 100 is kept with an error of -0.10 mV.
 
 ## Results against the specification
 
-The specification's rows come first, then the rows that we added. Every figure is from the extracted
-EA with schematic core, and from run CI unless the run column says otherwise. Sigma rows use 40
-fixed mismatch seeds.
+The specification's rows come first, then the rows that we added. Every transistor figure is from
+the extracted EA with schematic core, and every figure from run CI. Sigma rows on transistors use
+40 fixed mismatch seeds, and the model's use 10,000 dies.
 
-| row | limit | figure | corner | run |
+| row | limit | figure | corner | source |
 |---|---|---|---|---|
-| trimmed_sigma | at most 2.0 mV | 0.373 mV | tt | CI |
-| sigma_ratio (goal) | at most 0.40 | 0.166 | tt | CI |
-| slow_cold_within_9mv | at least 0.95 | 1.00 (40 of 40) | ss_cold | CI |
-| tc_box, codes 000, 011, 100 and 111 | at most 75 ppm/C | 13.4 to 57.1 ppm/C, worst at code 000 | all three | CI |
-| supply_current | at most 24 uA | 18.34 uA | tt | CI |
-| pd_current | at most 100 nA | 2.49 nA | ff_hot | CI |
-| wake_error, codes 000, 100 and 111 | at most 0.6 mV | 0.030, 0.382 and 0.041 mV | tt, ss_cold, ff_hot | CI |
-| function_typical, code 100, ramps of 1 and 100 us | 594 to 606 mV | 599.76 mV | tt | CI |
-| startup, codes 000, 100 and 111, both ramps | 570 to 630 mV | 591.01 to 603.73 mV | all three | CI |
-| loop_phase_margin, codes 000, 100 and 111 | at least 45 deg | 77.6, 69.4 and 88.5 deg | tt, ss_cold, ff_hot | CI |
-| trim_monotonic, smallest step | at least 0.1 mV | 1.31, 1.05 and 1.67 mV | tt, ss_cold, ff_hot | CI |
-| untrimmed_sigma, code 100 (reported) | | 2.246 mV | tt | CI |
-| psrr_10k (stretch) | at least 40 dB | 52.1, 43.2 and 51.0 dB | tt, ss_cold, ff_hot | CI |
-| noise, 10 Hz to 100 kHz (stretch) | at most 80 uVrms | 126.0, 123.0 and 125.2 uVrms, missed | tt, ss_cold, ff_hot | CI |
-| model_sigma | at most 2.0 mV | not built | tt | |
-| model_agreement (goal) | at most 0.20 | not built | tt | |
-| model_yield (stretch) | | not built | tt | |
-| tc_box_resistor_tc (ours, poly body TC put back) | at most 75 ppm/C | 8.5 to 49.2 ppm/C, worst at tt, code 111 | all three | CI |
-| untrimmed_sigma_cap (ours) | at most 3.5 mV | 2.246 mV | tt | CI |
-| start_mismatch_ramp (ours), code 000, -20 C | 570 to 630 mV | 589.1 to 601.2 mV | ss at 1.5 V, ff at 1.98 V | CI |
-| start_mismatch_wake (ours), code 111, -20 C | 570 to 630 mV | 597.6 to 608.6 mV | ss at 1.5 V, ff at 1.98 V | CI |
-| loop_pc_phase_margin (ours), PC held on | at least 45 deg | 76.0, 68.2 and 86.9 deg | tt, ss_cold, ff_hot | CI |
+| trimmed_sigma | at most 2.0 mV | 0.498 mV | tt | transistors |
+| sigma_ratio (goal) | at most 0.40 | 0.201 | tt | transistors |
+| slow_cold_within_9mv | at least 0.95 | 1.00 (40 of 40) | ss_cold | transistors |
+| tc_box, codes 000, 011, 100 and 111 | at most 75 ppm/C | 11.1 to 61.4 ppm/C, worst at code 000 | all three | transistors |
+| supply_current | at most 24 uA | 18.34 uA | tt | transistors |
+| pd_current | at most 100 nA | 2.50 nA | ff_hot | transistors |
+| wake_error, codes 000, 100 and 111 | at most 0.6 mV | 0.030, 0.382 and 0.042 mV | tt, ss_cold, ff_hot | transistors |
+| function_typical, code 100, ramps of 1 and 100 us | 594 to 606 mV | 599.90 mV | tt | transistors |
+| startup, codes 000, 100 and 111, both ramps | 570 to 630 mV | 589.90 to 604.62 mV | all three | transistors |
+| loop_phase_margin, codes 000, 100 and 111 | at least 45 deg | 77.4, 69.2 and 88.3 deg | tt, ss_cold, ff_hot | transistors |
+| trim_monotonic, smallest step | at least 0.1 mV | 1.56, 1.26 and 1.96 mV | tt, ss_cold, ff_hot | transistors |
+| untrimmed_sigma, code 100 (reported) | | 2.478 mV | tt | transistors |
+| model_sigma | at most 2.0 mV | 0.546 mV | tt | model |
+| model_agreement (goal) | at most 0.20 | 0.096 | tt | model against transistors |
+| model_yield (stretch) | | 100.00 % | tt | model |
+| psrr_10k (stretch) | at least 40 dB | 52.4, 43.2 and 50.6 dB | tt, ss_cold, ff_hot | transistors |
+| noise, 10 Hz to 100 kHz (stretch) | at most 80 uVrms | 126.3, 123.0 and 125.1 uVrms, missed | tt, ss_cold, ff_hot | transistors |
+| tc_box_resistor_tc (ours, poly body TC put back) | at most 75 ppm/C | 8.4 to 53.2 ppm/C, worst at tt, code 111 | all three | transistors |
+| untrimmed_sigma_cap (ours) | at most 3.5 mV | 2.478 mV | tt | transistors |
+| start_mismatch_ramp (ours), code 000, -20 C | 570 to 630 mV | 587.8 to 600.0 mV | ss at 1.5 V, ff at 1.98 V | transistors |
+| start_mismatch_wake (ours), code 111, -20 C | 570 to 630 mV | 597.7 to 609.2 mV | ss at 1.5 V, ff at 1.98 V | transistors |
+| loop_pc_phase_margin (ours), PC held on | at least 45 deg | 75.9, 68.3 and 86.7 deg | tt, ss_cold, ff_hot | transistors |
+| model_sigma_ratio (ours) | at most 0.40 | 0.205 | tt | model |
+| model_within_9mv (ours), 1.5 V, -20 C | at least 95 % | 100.00 % | ss_cold | model |
 
-The loop has a DC gain of 70.9 to 73.7 dB and crosses over at 63 to 75 kHz at the three corners.
-The same rows on the schematic EA, before it was drawn, are in the forvref README (section Results).
+The loop has a DC gain of 70.6 to 73.6 dB and crosses over at 66 to 74 kHz at the three corners.
 
 ## Trimmed and untrimmed
 
-| figure | untrimmed (code 100) | trimmed | corner | run |
+| figure | untrimmed (code 100) | trimmed | corner | source |
 |---|---|---|---|---|
-| VREF sigma, 40 samples | 2.246 mV | 0.373 mV | tt | CI |
-| VREF of a nominal part | 599.76, 600.35 and 597.90 mV | the same, code 100 is kept | tt, ss_cold, ff_hot | CI, currents |
-| box TC of a nominal part | 28.2, 34.5 and 26.1 ppm/C | 13.4 to 57.1 ppm/C over the codes that trim can keep | tt, ss_cold, ff_hot | plots |
+| VREF sigma, 40 dies | 2.478 mV | 0.498 mV | tt | transistors |
+| VREF sigma, 10,000 dies | 2.666 mV | 0.546 mV | tt | model |
+| VREF sigma at 1.5 V, -20 C, code kept at 1.8 V, 27 C | 2.859 mV (at 1.8 V, 27 C) | 0.942 mV | ss_cold | model |
+| VREF of a nominal part | 599.90, 600.46 and 598.05 mV | the same, code 100 is kept | tt, ss_cold, ff_hot | transistors |
+| box TC of a nominal part | 27.8, 34.0 and 25.7 ppm/C | 11.1 to 61.4 ppm/C over the codes that trim can keep | tt, ss_cold, ff_hot | transistors |
 
 A trimmed part keeps whichever code cancels its own offset, so its TC is that of the kept code.
 The ends of the range differ most (code 000 slopes down with temperature and code 111 is nearly
-flat, see the plot below).
+flat, see the plot below). The model's curves give the same box TC as the tc bench to 0.6 ppm/C,
+and to 1.2 ppm/C with the poly body's TC put back, at the four codes at tt and ss_cold.
 
 ## Temperature
 
@@ -174,7 +177,7 @@ flat, see the plot below).
 
 VREF against temperature from -20 to 85 C at codes 000, 100 and 111, each point a supply ramp read
 60 us later (tc bench). Solid lines are as ngspice simulates them, and dashed lines have the kit's
-res_xhigh_po body TC put back. Run plots (`make plots`, commit da5c2d3), extracted EA with
+res_xhigh_po body TC put back. Run plots (`make plots`, commit 7b5e0db), extracted EA with
 schematic core.
 
 ngspice leaves out the temperature coefficient of the res_xhigh_po body, so the solid curves slope
@@ -189,7 +192,7 @@ codes simulated (000, 011, 100 and 111).
 Loop gain and phase of the core's loop, broken at VG with a Tian probe, at code 100 with PC off.
 The dots mark the crossover and the phase there, and the legend gives the phase margin, which
 matches the bench's printed loop.pm_deg within 0.1 degree. Run plots (`make plots`, commit
-da5c2d3), extracted EA with schematic core.
+7b5e0db), extracted EA with schematic core.
 
 ## Statistical model
 
@@ -215,22 +218,27 @@ Monte Carlo run is read.
 | share within 9 mV at 1.5 V and -20 C (our row model_within_9mv) | | 100.00 % | model |
 | 5 to 95 % band of the sigma of a 40-die set | 0.419 to 0.763 mV | 0.402 to 0.875 mV | model |
 | step, mean of the seven | 1.603 mV | 1.495 mV | model |
-| G_os, VREF per volt of offset at INP | -5.62 | -5.62 | model |
+| G_os, VREF per volt of offset at INP | -5.61 | -5.62 | model |
+
+The line term is fitted and printed (-0.16 mV/V at tt, -0.06 mV/V at ss_cold), but each
+condition's own supply is simulated, so it is never extrapolated. The noise density integrates to
+125.2 uVrms at tt from 10 Hz to 100 kHz, beside the noise bench's 126.3 uVrms.
 
 The largest terms at tt are the core's mirror (1.79 mV, mostly the upper device of each series
 pair), the core's resistor bodies (1.46 mV) and the EA's offset (1.28 mV). The pnp devices add
 0.30 and 0.24 mV (IS and BF) and the CAT units 0.11 mV.
 
-The 40 transistor dies of the trim bench read an untrimmed sigma of 2.246 mV, low against the
-model's 2.666 mV. The model's responses were checked against 40 Monte Carlo samples with only the
-MOS coefficients on (outside CI, reading each sample's drawn thresholds): they predict every sample
-to 7 uV rms. Those 40 seeds draw 1.66 mV from the MOS terms, where the population gives 2.21 mV, so
-the transistor figures are a low draw and the model's band says how far a 40-die set can fall.
+The model's trimmed sigma lies 9.6 % above the 40 transistor dies' 0.498 mV, inside the 20 % of
+model_agreement, and the dies' figure lies inside the model's 5 to 95 % band for a 40-die set. The
+dies' untrimmed sigma, 2.478 mV, is 7 % below the model's. The model's responses were also checked
+against 40 Monte Carlo samples with only the MOS coefficients on, outside CI and with the first
+CAT unit (commit 27959c6), by reading each sample's drawn thresholds: they predict every sample's
+VREF to 7 uV rms.
 
 ![distributions](distributions.png)
 
 VREF of the model's 10,000 dies (grey) and of the trim bench's 40 dies (red) before and after trim,
-at tt, 1.8 V and 27 C.
+at tt, 1.8 V and 27 C. Run plots (`make plots`, commit 7b5e0db), extracted EA with schematic core.
 
 ## Trim step
 
@@ -258,7 +266,7 @@ little the trimmed sigma depends on the exact step near there.
 
 | step | trimmed sigma | yield within 6 mV |
 |---|---|---|
-| 0.80 mV | 1.884 mV | 96.93 % |
+| 0.80 mV | 1.884 mV | 96.92 % |
 | 1.20 mV | 0.984 mV | 99.79 % |
 | 1.60 mV (design) | 0.546 mV | 100.00 % |
 | 2.00 mV | 0.593 mV | 100.00 % |
@@ -273,21 +281,23 @@ The following are not met, or are met only at the specification's own corners:
 
 | item | figure | limit | run |
 |---|---|---|---|
-| output noise, 10 Hz to 100 kHz (stretch) | 123.0 to 126.0 uVrms over the corners | 80 uVrms | CI |
-| wake error on the ff process at 1.98 V and 85 C with high resistors and capacitors | 1.08 to 1.12 mV | 0.6 mV | crossings |
-| phase margin on the ss process at 1.5 V and -20 C with low resistors and capacitors | 44.9 to 45.0 deg | 45 deg | crossings |
+| output noise, 10 Hz to 100 kHz (stretch) | 123.0 to 126.3 uVrms over the corners | 80 uVrms | CI |
+| wake error on the ff process at 1.98 V and 85 C with high resistors and capacitors | 1.09 to 1.13 mV | 0.6 mV | crossings |
+| phase margin on the ss process at 1.5 V and -20 C with low resistors and capacitors | 44.7 to 47.5 deg | 45 deg | crossings |
 | first wake after a power-up in power-down, read at 30 us | 0.1 to 0.3 mV low at the corners, about 3.7 mV low at ss, 1.98 V, 85 C and 9 mV low at ff, 1.98 V, 85 C with high passives | 0.6 mV, which the wake row checks on a later wake | CI, crossings |
-| settling within 1 % after a 1 us supply ramp | 9.1 to 36.4 us after the start-up releases | no row (a clean start settles in 10 us) | `make waves` at f979db0 |
+| settling within 1 % after a 1 us supply ramp | 9.1 to 36.4 us after the start-up releases | no row (a clean start settles in 10 us) | waves |
 
 Most of the noise comes from the devices. On the schematic they gave 116 uVrms and the poly
-resistors 40 to 43 uVrms. The wake crossing misses on the schematic as well (0.62 to 0.65 mV), and
-the wiring capacitance that the layout adds on the EA's first stage costs both crossings some
-margin. Both are described in "forvref at the crossings" (section Results). The first-wake error
-does not affect the trim if the tester wakes the part once before the first reading, as the trim
-procedure says.
+resistors 40 to 43 uVrms. The wiring capacitance that the layout adds on the EA's first stage costs
+both crossings some margin, as "forvref at the crossings" (section Results) describes. The
+first-wake error does not affect the trim if the tester wakes the part once before the first
+reading, as the trim procedure says.
 
 The core, start-up, power-down network and filter are not drawn yet, so their figures carry
 estimated wire loads. Magic's extraction puts 2.25 pF between OUT and comp for the metal 4 over
 the EA's MIM units, which most likely counts that capacitance twice and adds about 4 % to the
-Miller capacitance in every figure here. The statistical
-model, the trim-step solver and the planted fault that goes with the model are not built yet.
+Miller capacitance in every figure here.
+
+The model is linear in each device's mismatch about the nominal operating point, and it leaves out
+the MIM capacitors, which carry no DC. It reads the codes from operating points, while the
+transistor benches read them 30 us after a wake, so the first wake's slow settling is not in it.
