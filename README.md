@@ -110,7 +110,7 @@ ring around each group of rows.
 `signoff run signoff/forvref_ea.toml` checks the block alone: Magic's and KLayout's DRC, netgen
 LVS after Magic's extraction (capacitance only), its open-loop gain with the core's bias and VG
 load, and the planted fault ea_layout (one load-mirror gate left off its net), which LVS catches.
-The block is 187.7 um x 395.4 um, 74,215 um^2 in signoff's figure, of which the capacitor array
+The block is 187.7 um x 395.7 um, 74,266 um^2 in signoff's figure, of which the capacitor array
 takes 131 um x 221 um, about 39 %. In signoff/forvref.toml the EA has its layout key, so every
 bench simulates its extracted netlist, while the other four blocks are still schematics with their
 estimated wire loads between blocks.
