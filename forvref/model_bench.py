@@ -1,7 +1,6 @@
 """Model bench: fit the model's terms from operating points at the corner, then sample it."""
 
 import json
-import math
 import pathlib
 import re
 import sys

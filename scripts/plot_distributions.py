@@ -4,7 +4,6 @@
 import argparse
 import pathlib
 import re
-import subprocess
 import sys
 
 import matplotlib
@@ -13,15 +12,11 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+from plot_common import commit  # noqa: E402
 sys.path.insert(0, str(ROOT))
 from forvref import model  # noqa: E402
 
 FIGURE = re.compile(r"^(vref_untrim_mv|vref_trim_mv) = (\S+)$", re.MULTILINE)
-
-
-def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    return head.stdout.strip()
 
 
 def transistor_dies(folder):

@@ -5,7 +5,6 @@ import argparse
 import pathlib
 import re
 import shutil
-import subprocess
 import sys
 
 import matplotlib
@@ -15,15 +14,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+from plot_common import save, simulate  # noqa: E402
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
-
-
-def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--", "cells", "benches", "forvref", "signoff"],
-                           cwd=ROOT, capture_output=True, text=True)
-    return head.stdout.strip() + (" with local changes" if dirty.stdout.strip() else "")
 
 
 def prepare(folder, scratch):
@@ -38,22 +31,6 @@ def prepare(folder, scratch):
     deck = deck.replace("\n.endc", "\nset wr_singlescale\nwrdata loop.txt loop_db loop_phase\n.endc", 1)
     (target / "run.sp").write_text(deck)
     return target
-
-
-def simulate(folders, jobs):
-    pending, active = list(folders), []
-    while pending or active:
-        while pending and len(active) < jobs:
-            folder = pending.pop(0)
-            (folder / "loop.txt").unlink(missing_ok=True)
-            log = open(folder / "run.log", "w")
-            active.append((folder, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                                         stderr=subprocess.STDOUT)))
-        folder, log, process = active.pop(0)
-        process.wait()
-        log.close()
-        if process.returncode != 0 or not (folder / "loop.txt").exists():
-            raise RuntimeError(f"ngspice failed in {folder}, see run.log")
 
 
 def crossover(frequency, gain_db, phase):
@@ -86,7 +63,7 @@ def main():
     scratch = pathlib.Path(args.scratch)
     copies = {corner: prepare(folder, scratch) for corner, folder in found.items()}
     if not args.plot_only:
-        simulate(copies.values(), args.jobs)
+        simulate(copies.values(), args.jobs, "loop.txt")
 
     figure, (gain_axis, phase_axis) = plt.subplots(2, 1, figsize=(9, 5.5), sharex=True)
     for corner, folder in copies.items():
@@ -116,11 +93,7 @@ def main():
         axis.tick_params(labelsize=8)
     figure.tight_layout()
 
-    out = pathlib.Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(out, dpi=100)
-    print(f"run {spec.resolve()}, commit {commit()}")
-    print(f"wrote {out}")
+    save(figure, args.out, spec)
 
 
 if __name__ == "__main__":

@@ -4,7 +4,6 @@
 import argparse
 import pathlib
 import re
-import subprocess
 import sys
 
 import matplotlib
@@ -14,6 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.lines import Line2D  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+from plot_common import save  # noqa: E402
 sys.path.insert(0, str(ROOT))
 from forvref.bench import BenchError  # noqa: E402
 from forvref.tc import box_tc_ppm  # noqa: E402
@@ -22,13 +22,6 @@ from forvref.tc_bench import points  # noqa: E402
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 CODES = [0, 4, 7]
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
-
-
-def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--", "cells", "benches", "forvref", "signoff"],
-                           cwd=ROOT, capture_output=True, text=True)
-    return head.stdout.strip() + (" with local changes" if dirty.stdout.strip() else "")
 
 
 def main():
@@ -70,11 +63,7 @@ def main():
     axes[0][-1].legend(handles=styles, fontsize=7, loc="lower left")
     figure.tight_layout()
 
-    out = pathlib.Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(out, dpi=100)
-    print(f"run {spec.resolve()}, commit {commit()}")
-    print(f"wrote {out}")
+    save(figure, args.out, spec)
 
 
 if __name__ == "__main__":

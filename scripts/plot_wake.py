@@ -5,7 +5,6 @@ import argparse
 import pathlib
 import re
 import shutil
-import subprocess
 import sys
 
 import matplotlib
@@ -15,6 +14,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+from plot_common import save, simulate  # noqa: E402
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 CODES = [0, 4, 7]
 WAKE_S = 100e-6
@@ -23,13 +23,6 @@ BAND_MV = 0.6
 SAVED = ["v(vref)", "i(v.xbench.vsupply)", "v(xbench.xdut.pc)", "v(vdd)"]
 FOLDER = re.compile(r"^(?P<corner>.+)_code_(?P<code>\d+)$")
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
-
-
-def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--", "cells", "benches", "forvref", "signoff"],
-                           cwd=ROOT, capture_output=True, text=True)
-    return head.stdout.strip() + (" with local changes" if dirty.stdout.strip() else "")
 
 
 def runs(spec):
@@ -55,22 +48,6 @@ def prepare(folder, scratch):
     deck = deck.replace("\n.endc", f"\nset wr_singlescale\nwrdata wake.txt {' '.join(SAVED)}\n.endc", 1)
     (target / "run.sp").write_text(deck)
     return target
-
-
-def simulate(folders, jobs):
-    pending, active = list(folders), []
-    while pending or active:
-        while pending and len(active) < jobs:
-            folder = pending.pop(0)
-            (folder / "wake.txt").unlink(missing_ok=True)
-            log = open(folder / "run.log", "w")
-            active.append((folder, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                                         stderr=subprocess.STDOUT)))
-        folder, log, process = active.pop(0)
-        process.wait()
-        log.close()
-        if process.returncode != 0 or not (folder / "wake.txt").exists():
-            raise RuntimeError(f"ngspice failed in {folder}, see run.log")
 
 
 def window(corner, code, time, current_ua, precharge):
@@ -111,7 +88,7 @@ def main():
     scratch = pathlib.Path(args.scratch)
     copies = {key: prepare(folder, scratch) for key, folder in found.items()}
     if not args.plot_only:
-        simulate(copies.values(), args.jobs)
+        simulate(copies.values(), args.jobs, "wake.txt")
 
     figure, axes = plt.subplots(2, len(CORNERS), figsize=(9, 5.5), sharex="row", sharey="row", squeeze=False)
     for column, corner in enumerate(CORNERS):
@@ -147,11 +124,7 @@ def main():
     axes[0][0].legend(title="code", fontsize=7, title_fontsize=7, loc="lower right")
     figure.tight_layout()
 
-    out = pathlib.Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(out, dpi=100)
-    print(f"run {pathlib.Path(args.spec).resolve()}, commit {commit()}")
-    print(f"wrote {out}")
+    save(figure, args.out, args.spec)
 
 
 if __name__ == "__main__":
