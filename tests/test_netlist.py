@@ -1,6 +1,6 @@
 import pytest
 
-from forvref.netlist import NetlistError, inject_noise, resistance, scale_bodies
+from forvref.netlist import NetlistError, inject_noise, resistance, scale_bodies, subcircuits
 
 CELL = """.subckt demo a b VSS
 xr1 a mid VSS sky130_fd_pr__res_xhigh_po w=1.41 l=35 ; 52 kohm
@@ -63,3 +63,22 @@ def test_bodies_scale_by_parameter():
 def test_scaling_garbled_resistor_raises():
     with pytest.raises(NetlistError, match="w and l"):
         scale_bodies("xr1 a b VSS sky130_fd_pr__res_xhigh_po w=wide l=3\n", "restc")
+
+
+def test_subcircuits_lists_kit_devices():
+    text = """.subckt cell A B VSS
+X1 A B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5
++ as=0.58
+xsub A B other_cell
+C1 A B 1p
+.ends
+"""
+    ports, devices = subcircuits(text)["cell"]
+    assert ports == ["A", "B", "VSS"]
+    assert devices == [("X1", ["A", "B", "VSS", "VSS"], "sky130_fd_pr__nfet_01v8",
+                        {"w": "2", "l": "0.5", "as": "0.58"})]
+
+
+def test_subcircuits_garbled_parameter():
+    with pytest.raises(NetlistError, match="cannot read parameter"):
+        subcircuits(".subckt cell A\nX1 A A A A sky130_fd_pr__nfet_01v8 w=2 l=\n.ends\n")
