@@ -6,7 +6,7 @@ shortest bench was run once more at the crossings below, outside CI, with `make 
 (configuration extra/crossings.toml). Every figure here comes from the extracted error amplifier
 with the other four blocks as schematics, from one run of `make crossings` on 2026-12-25 at commit
 7b5e0db, with the CAT unit of 1.86 um. The start and wake waveforms come from `make waves` at commit
-f979db0, with the first unit of 1.59 um.
+c517249, with the same unit.
 
 | crossing | process | VDD | temperature | resistors and capacitors |
 |---|---|---|---|---|

@@ -53,7 +53,7 @@ model bench on the same netlists. The runs are:
 | plots | `make plots`, that is `signoff sim signoff/forvref.toml` with tc, wake and loop at tt, ss_cold and ff_hot and model and trim at tt, then the plot scripts | 7b5e0db |
 | currents | `signoff sim signoff/forvref.toml supply pd --corner tt,ss_cold,ff_hot` | 7b5e0db |
 | crossings | `make crossings` | 7b5e0db |
-| waves | `make waves`, with the first CAT unit of 1.59 um | f979db0 |
+| waves | `make waves` | c517249 |
 
 ## Supply current
 
@@ -77,8 +77,8 @@ VREF through R3/k. PC closes after 10.5 us at tt, 11.5 us at ss_cold and 9.9 us 
 filter then settles the last few millivolts on its own. VREF is read 30 us after PD falls.
 
 From a supply ramp with PD low, the start-up releases 2.4 to 8.9 us after the ramp at the corners
-and crossings, and VREF then settles within 1 % in 9.1 to 36.4 us (`make waves` at f979db0,
-extracted EA with schematic core and the first CAT unit of 1.59 um). The startup row reads VREF 100 us after the ramp.
+and crossings, and VREF then settles within 1 % in 9.1 to 36.4 us (`make waves` at c517249,
+extracted EA with schematic core). The startup row reads VREF 100 us after the ramp.
 
 The filter time constant is tau = (R3 + R_F)(C_F + C_load). At ss_cold, with res and cap high, we
 read R3 + R_F = 238.5 kohm and C_F = 8.99 pF from the kit's models in ngspice (a short deck run

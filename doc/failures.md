@@ -327,7 +327,7 @@ Magic's extraction and netgen's LVS) on the GDS that layout/forvref_ea.py writes
 
 ## Open
 
-- **Start-up settling.** Every start and wake of the waves bench (`make waves`, 8 conditions, codes
+- **Start-up settling.** Every start and wake of the waves bench (`make waves` at c517249, 8 conditions, codes
   000 and 111, with the extracted EA) has one kick, and VREF enters 1 % of its final value 4.6 to
   12.2 us after the release on a wake, but 9.1 to 36.4 us after it on a 1 us supply ramp, against the
   10 us that a clean start allows. The slowest is the ramp on the ff process with high passives.
