@@ -68,9 +68,10 @@ design answers it and which test covers it. "Exists" says whether that test runs
        is derived again from the same dies.
      - serious
      - The step is a design constant set from the population sigma. The model prints the 5 to 95%
-       band of a 40-die trimmed sigma beside its own figure.
-     - model_agreement goal and the model's band
-     - no, the model is not built
+       band of a 40-die trimmed sigma beside its own figure. The step is now 0.586 of the model's
+       10,000-die sigma (2.67 mV at tt), not of a 40-die set.
+     - model_agreement goal and the model's band (model bench, model_sigma)
+     - yes
    * - 7
      - A 220 kohm by 15 pF output filter has a 3.3 us time constant at tt and 4.1 us at ss_cold,
        over the 4 us that wake-up allows.
