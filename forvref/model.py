@@ -7,6 +7,7 @@ e_core everything else. Each random term is a device's one-sigma draw times its 
 """
 
 import argparse
+import copy
 import json
 import math
 import pathlib
@@ -237,8 +238,7 @@ def sample(fit, samples=SAMPLES, seed=SEED, step_scale=1.0):
 
 
 def _scaled(condition, factor):
-    scaled = object.__new__(Condition)
-    scaled.__dict__.update(condition.__dict__)
+    scaled = copy.copy(condition)
     scaled.steps = [step * factor for step in condition.steps]
     scaled.terms = [{**term, "mv": term["mv"] * factor} if term["bit"] is not None else term
                     for term in condition.terms]

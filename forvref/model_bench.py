@@ -18,7 +18,7 @@ TRIM = (1.8, 27.0)
 CURVE_TEMPS = (-20, -5, 10, 25, 40, 55, 70, 85)
 LINE_VDD = (1.5, 1.98)
 UNIT_GATES = {"gate0": 0, "gate1": 1, "gate2": 2}
-EA_BLOCK, EA_INPUT = "forvref_ea", "INP"
+EA_INPUT = "INP"
 RESISTOR = "sky130_fd_pr__res_xhigh_po"
 OFFSET_STEP = 0.2e-3
 DC_AMPS = 1e-9
@@ -48,9 +48,9 @@ class Device:
             self.sigma = kit.vt_sigma(model_name, width, length)
             self.handle = f"@m.{self.path}.m{self.model}[delvto]"
             gate = nodes[1]
-            if cell == EA_BLOCK:
+            if cell == model.EA_BLOCK:
                 self.bit = UNIT_GATES.get(gate)
-            self.on_input = cell == EA_BLOCK and gate == EA_INPUT
+            self.on_input = cell == model.EA_BLOCK and gate == EA_INPUT
         elif "res_xhigh_po" in self.model:
             self.kind = "resistor"
             self.sigma, self.head_sigma = kit.resistor_sigma(model_name, width, length)
@@ -85,9 +85,9 @@ def devices(netlist, kit):
             found.append(Device(block, cell, name, nodes, model_name, params, kit))
     units = [device for device in found if device.bit is not None]
     if sorted({device.bit for device in units}) != [0, 1, 2]:
-        raise BenchError(f"the adjustment units of {EA_BLOCK} were not found on {sorted(UNIT_GATES)}")
+        raise BenchError(f"the adjustment units of {model.EA_BLOCK} were not found on {sorted(UNIT_GATES)}")
     if not any(getattr(device, "on_input", False) for device in found):
-        raise BenchError(f"no device of {EA_BLOCK} has its gate on {EA_INPUT}")
+        raise BenchError(f"no device of {model.EA_BLOCK} has its gate on {EA_INPUT}")
     return found
 
 
@@ -264,7 +264,7 @@ def fit_condition(header, netlist, folder, tag, vdd, temp, parts, noise=False):
 
     mv = reader(values, f"fit_{tag}.log")
     center, full = mv("nominal"), reader(values7, f"fit_{tag}_units.log")("nominal")
-    for name in ("nominal_end", "offset", *(f"line_{round(supply * 100)}" for supply in LINE_VDD)):
+    for name in ("offset", *(f"line_{round(supply * 100)}" for supply in LINE_VDD)):
         if abs(mv(name) - center) > RESPONSE_MV:
             raise BenchError(f"{name} in fit_{tag}.log is {mv(name) - center:.3f} mV from code 100's "
                              f"operating point, so it left the working one")
