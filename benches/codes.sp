@@ -3,9 +3,11 @@ forvref codes: VREF at each trim code, read after a power-down and wake
 .include benches/harness.spice
 
 * Every code is set while PD is high and read 30 to 35 us after PD falls, as on
-* the tester. A slot is 5 us of power-down and 35 us awake.
+* the tester. A slot is 5 us of power-down and 35 us awake. The part powers up in
+* power-down and is woken once at code 000 before the first reading, as the trim
+* procedure does, so code 000 is read in the second slot.
 .param slot=40u start=15u edge=100n
-.param flip={start-3u}
+.param flip={start-3u+slot}
 
 vpdctl pdctl 0 pulse(1 0 {start} {edge} {edge} {slot-5u-edge} {slot})
 vt0ctl t0ctl 0 pulse(0 1 {flip+slot} {edge} {edge} {slot-edge} {2*slot})
@@ -16,12 +18,12 @@ xbench pdctl t0ctl t1ctl t2ctl vdd vref forvref_harness supply={vdd} tramp=1u
 .control
 set num_threads=1
 save v(vref)
-tran 0.1u 335.2u 0 0.2u uic
+tran 0.1u 375.2u 0 0.2u uic
 let vref_mv = vector(8)
 let code = 0
 while code < 8
-  let read_from = 45u + code*40u
-  let read_to = 50u + code*40u
+  let read_from = 85u + code*40u
+  let read_to = 90u + code*40u
   meas tran reading avg v(vref) from=$&read_from to=$&read_to
   let vref_mv[code] = reading*1000
   let value = reading*1000

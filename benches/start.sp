@@ -1,12 +1,15 @@
-forvref start: a supply ramp at code 000, then a wake at code 111
+forvref start: a supply ramp at code 000, a wake at code 111, and a first wake at code 000
 .include cells/forvref.spice
 .include benches/harness.spice
 
-* The code changes only while PD is high, as on the tester.
-vpd pdctl 0 pwl(0 0 45u 0 45.1u 1 55u 1 55.1u 0)
-vt0 t0ctl 0 pwl(0 0 48u 0 48.1u 1)
-vt1 t1ctl 0 pwl(0 0 48u 0 48.1u 1)
-vt2 t2ctl 0 pwl(0 0 48u 0 48.1u 1)
+* With first=0 the part comes up from the supply ramp, goes down at 45 us and wakes
+* at 55 us; the code changes only while PD is high, as on the tester. With first=1
+* it comes up in power-down at code 000 and wakes at 40 us.
+.param first=0
+vpd pdctl 0 pwl(0 {first} 40u {first} 40.1u 0 45u 0 45.1u {1-first} 55u {1-first} 55.1u 0)
+vt0 t0ctl 0 pwl(0 0 48u 0 48.1u {1-first})
+vt1 t1ctl 0 pwl(0 0 48u 0 48.1u {1-first})
+vt2 t2ctl 0 pwl(0 0 48u 0 48.1u {1-first})
 xbench pdctl t0ctl t1ctl t2ctl vdd vref forvref_harness supply={vdd} tramp=1u
 
 .control
@@ -19,5 +22,13 @@ let vref_ramp_mv = 1000*ramp
 let vref_wake_mv = 1000*wake
 echo "vref_ramp_mv = $&vref_ramp_mv"
 echo "vref_wake_mv = $&vref_wake_mv"
+
+* the same sample again, from a power-up in power-down
+alterparam first=1
+reset
+tran 0.1u 81u 0 0.2u uic
+meas tran first avg v(vref) from=79u to=81u
+let vref_first_mv = 1000*first
+echo "vref_first_mv = $&vref_first_mv"
 .endc
 .end

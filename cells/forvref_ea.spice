@@ -74,12 +74,16 @@ xload2t stage1m load VDD VDD sky130_fd_pr__pfet_01v8_lvt w=13 l=16 as=3.77 ad=3.
 xload2d stage1 load stage1m VDD sky130_fd_pr__pfet_01v8_lvt w=13 l=16 as=3.77 ad=3.77 ps=26.58 pd=26.58
 
 * second stage
-* 3 uA at the load's current density, so stage1 rests at the load voltage and
-* the pair sees equal drain voltages. gm2 is about 14 uS.
-xdrive OUT stage1 drive VDD sky130_fd_pr__pfet_01v8_lvt w=4.9 l=8 as=1.42 ad=1.42 ps=10.38 pd=10.38
+* 5 uA at the load's current density, so stage1 rests at the load voltage and
+* the pair sees equal drain voltages. gm2 is about 23 uS. At 3 uA (gm2 14 uS)
+* the nulling resistor needed for the margin made the Miller capacitor's charge
+* settle over 10 to 20 us after a wake, too slow for the first wake.
+xdrive OUT stage1 drive VDD sky130_fd_pr__pfet_01v8_lvt w=8.2 l=8 as=2.38 ad=2.38 ps=17.0 pd=17.0
 xsink1 OUT IB sink VSS sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xsink2 OUT IB sink VSS sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xsink3 OUT IB sink VSS sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xsink4 OUT IB sink VSS sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xsink5 OUT IB sink VSS sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * output hold-off
 * While KICKB is low the sources of the drive and of the sink are open, so VG
@@ -103,8 +107,8 @@ xtie_n stage1 KICK load VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps
 * a triode nfet on the stage1 side (gate at VDD), whose resistance rises at
 * ff_hot and falls at ss_cold. Note that this nfet turns off once stage1 comes
 * within a threshold of VDD, which opens the Miller path in large steps.
-xnull_mos stage1 VDD null VSS sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xnull_poly null comp VSS sky130_fd_pr__res_xhigh_po w=1 l=40
+xnull_mos stage1 VDD null VSS sky130_fd_pr__nfet_01v8 w=6.7 l=2 as=1.94 ad=1.94 ps=14.0 pd=14.0
+xnull_poly null comp VSS sky130_fd_pr__res_xhigh_po w=1 l=41
 xcomp1 comp OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcomp2 comp OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcomp3 comp OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -133,6 +137,17 @@ xcomp25 comp OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcomp26 comp OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcomp27 comp OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcomp28 comp OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* Miller capacitor reset
+* The capacitor's charge is the amplifier's state. Left alone in power-down it kept
+* its running value after a wake but was empty after a power-up, and the first wake
+* then crept for 15 us. comp is tied to OUT in power-down, so every power-down
+* ends empty, and to the load's diode node during the release hold, which sets
+* the charge near its running value (stage1 rests at the load voltage) before
+* the amplifier is let go.
+xcomp_pd comp PDB OUT VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xcomp_hold_p comp KICKB load VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xcomp_hold_n comp KICK load VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * power down
 xoff_bias IB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42

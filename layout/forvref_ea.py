@@ -54,10 +54,10 @@ GROUPS = {
     "mirror": {
         "well": "p",
         "rows": [
-            ["D:xtail1", "xtail1", "xsink1", "xtail2", "xbias", "xsink2", "xtail3", "xsink3",
-             "xtail4", "D:xtail1"],
+            ["D:xtail1", "xtail1", "xsink1", "xtail2", "xsink4", "xbias", "xsink5", "xsink2",
+             "xtail3", "xsink3", "xtail4", "D:xtail1"],
             ["xinv0n", "xpass0n", "xpark0", "xinv1n", "xpass1n", "xpark1", "xinv2n", "xpass2n",
-             "xpark2", "xkickn", "xoff_bias", "xhold_sink", "xtie_n", "xnull_mos", "xnull_poly"],
+             "xpark2", "xkickn", "xoff_bias", "xhold_sink", "xtie_n", "xcomp_hold_n", "xnull_mos", "xnull_poly"],
         ],
     },
     "cat": {
@@ -76,7 +76,7 @@ GROUPS = {
             ["D:xload1t/2", "xload1t/2", "xload2t/2", "xload1d/2", "xload2d/2", "D:xload1t/2"],
             ["D:xload1t/2", "xload2d/2", "xload1d/2", "xload2t/2", "xload1t/2", "D:xload1t/2"],
             ["xinv0p", "xpass0p", "xinv1p", "xpass1p", "xinv2p", "xpass2p", "xkickp", "xhold",
-             "xtie_p", "xoff_stage1", "xdrive"],
+             "xtie_p", "xcomp_hold_p", "xcomp_pd", "xoff_stage1", "xdrive"],
         ],
     },
 }
