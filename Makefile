@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CODES_LOG := build/signoff/forvref.sim.codes/spec/codes/tt/run.log
 CROSSING_BENCHES := function wake loop codes pd
 
-.PHONY: all test pytest layout layout-plot signoff tables crossings tc-fine waves plots model-records mismatch clean
+.PHONY: all test pytest layout layout-plot signoff tables crossings tc-fine filter-tau waves plots model-records mismatch clean
 
 # whole circuit at tt: a supply ramp, a power-down and wake per code, the trim table
 all: layout
@@ -43,6 +43,10 @@ crossings: layout
 tc-fine: layout
 	mkdir -p build/tc_fine
 	signoff sim extra/tc_fine.toml tc | tee build/tc_fine/tc.log
+
+# the output filter's time constant at ss_cold, without and with the poly body's TC
+filter-tau:
+	signoff sim extra/filter_tau.toml filter_tau --corner ss_cold
 
 waves: layout
 	signoff sim extra/waves.toml waves

@@ -70,17 +70,27 @@ let loop_gain = -1/(1 - 1/(2*(current_v*voltage_i - voltage_v*current_i) + volta
 let loop_db = db(loop_gain)
 let loop_phase = 180/pi*cph(loop_gain)
 meas ac at_1hz find loop_db at=1
+meas ac phase_1hz find loop_phase at=1
 meas ac crossing when loop_db=0 fall=1
 meas ac phase_ugf find loop_phase when loop_db=0 fall=1
 let pm_deg = 180 + phase_ugf
 let gain_db = at_1hz
 let ugf_hz = crossing
-if op1.vref_op_mv < 450
+
+* A loop of the wrong sign starts near 180 deg and would read as a margin
+* above 180 deg, so the phase at 1 Hz, wrapped to -180..180, must be within
+* 30 deg of 0 before any figure is printed.
+let phase_dc_deg = phase_1hz - 360*floor((phase_1hz + 180)/360)
+if op1.vref_op_mv < 500 | op1.vref_op_mv > 700
   echo "error: the operating point is not the regulating one, no figure"
 else
-  echo "gain_db = $&gain_db"
-  echo "ugf_hz = $&ugf_hz"
-  echo "pm_deg = $&pm_deg"
+  if abs(phase_dc_deg) > 30
+    echo "error: the loop phase at 1 Hz is $&phase_dc_deg deg, not near 0, so the feedback sign is wrong, no figure"
+  else
+    echo "gain_db = $&gain_db"
+    echo "ugf_hz = $&ugf_hz"
+    echo "pm_deg = $&pm_deg"
+  end
 end
 .endc
 .end

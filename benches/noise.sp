@@ -26,7 +26,7 @@ let vref_op_mv = 1000*v(vref)
 echo "vref_op_mv = $&vref_op_mv"
 noise v(vref) v.xbench.vsupply dec 20 10 100k 0
 setplot noise2
-if op1.vref_op_mv < 450
+if op1.vref_op_mv < 500 | op1.vref_op_mv > 700
   echo "error: the operating point is not the regulating one, no figure"
 else
   let noise_uvrms = 1e6*onoise_total

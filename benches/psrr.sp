@@ -31,7 +31,7 @@ meas ac at_10k find rejection at=10k
 meas ac at_10 find rejection at=10
 let psrr_db = at_10k
 let psrr_dc_db = at_10
-if op1.vref_op_mv < 450
+if op1.vref_op_mv < 500 | op1.vref_op_mv > 700
   echo "error: the operating point is not the regulating one, no figure"
 else
   echo "psrr_dc_db = $&psrr_dc_db"

@@ -206,7 +206,10 @@ DRC, extraction and LVS take about 20 s. That `.ci/run` took 14.0 minutes on 8 c
 clone with an empty HOME, about 69 core-minutes in all, so a machine with two cores needs about 40
 minutes.
 
-Every bench feeds the pins through 1 kohm and the supply through 10 ohm, and loads VREF with 5 pF.
+The benches built on benches/harness.spice feed the pins through 1 kohm and the supply through
+10 ohm and load VREF with 5 pF, the loop bench drives its pins and supply from ideal sources with the
+same 5 pF on VREF, and the ea gain bench runs the EA alone from an ideal supply with its pins through
+1 kohm.
 Benches that start from a supply ramp run their transient with uic, from all nodes at 0 V, because
 an operating point at t = 0 can land on a false state of the kit's poly model. ngspice gives the
 kit's res_xhigh_po neither a temperature coefficient nor thermal noise, which is why the tc and
