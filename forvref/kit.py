@@ -28,10 +28,11 @@ class Kit:
         missing = [name for name in FILES if name not in paths]
         if missing:
             raise KitError(f"{header} includes no {', '.join(missing)}")
+        self.global_file = paths["models_global.spice"]
         self.coefficients = {name.lower(): float(value)
-                             for name, value in COEFFICIENT.findall(paths["models_global.spice"].read_text())}
+                             for name, value in COEFFICIENT.findall(self.global_file.read_text())}
         if not self.coefficients:
-            raise KitError(f"no sw_mm_ coefficients in {paths['models_global.spice']}")
+            raise KitError(f"no sw_mm_ coefficients in {self.global_file}")
         self.models = "\n".join(paths[name].read_text() for name in FILES[1:])
         self._subckts = {}
 
@@ -59,9 +60,16 @@ class Kit:
                 return self.coefficients[symbol]
             match = re.search(rf"(?<![\w@.])({re.escape(symbol)})\s*=\s*(\{{[^}}]*\}}|'[^']*'|[-+0-9.eE]+)", text,
                               re.IGNORECASE)
-            if not match or depth > 20:
-                # corner and process shifts cancel in the difference of two draws
-                return 1.0
+            if not match:
+                if symbol.startswith("sw_mm_"):
+                    raise KitError(f"{model}: no mismatch coefficient {symbol} in {self.global_file}")
+                if symbol.startswith("sw_"):
+                    # Corner and process shifts (sw_vth0_*, sw_polycd) are set by the corner files,
+                    # which the continuous set leaves out. They cancel in the difference of two draws.
+                    return 1.0
+                raise KitError(f"{model}: {symbol} is set neither in its subcircuit nor in {self.global_file}")
+            if depth > 20:
+                raise KitError(f"cannot evaluate {symbol} of {model}: its definition nests more than 20 deep")
             expression = match.group(2).strip("{}'")
             expression = AGAUSS.sub(repr(draw), expression)
             names = {word: value(word, depth + 1) for word in IDENTIFIER.findall(expression)
@@ -104,7 +112,11 @@ class Kit:
             scaled.setdefault(draw.lower(), {})[parameter.lower()] = 1 if sign == "+" else -1
         if not scaled:
             raise KitError(f"{model} has no model parameter scaled by a mismatch draw")
-        return {draw: (self.spread(model, draw, {}), parameters) for draw, parameters in scaled.items()}
+        draws = {draw: (self.spread(model, draw, {}), parameters) for draw, parameters in scaled.items()}
+        flat = [draw for draw, (sigma, _) in draws.items() if not sigma > 0]
+        if flat:
+            raise KitError(f"{model} has no mismatch term in {', '.join(flat)}")
+        return draws
 
     def body_tc(self, model, sheet):
         """(tc1, tc2, tnom) of a poly resistor's body, which ngspice leaves out, at a sheet resistance."""

@@ -4,10 +4,26 @@ import math
 import pathlib
 import sys
 
-from forvref.bench import BenchError, compose, environment, simulate
+from forvref.bench import BenchError, compose, environment, figures, run
 from forvref.netlist import NetlistError, inject_noise
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+def split(devices_log, total_log):
+    """(devices, resistors, total) in uV rms from the logs without and with the resistor sources."""
+    devices = figures(devices_log, ["noise_uvrms"])["noise_uvrms"]
+    total = figures(total_log, ["noise_uvrms"])["noise_uvrms"]
+
+    # Check the signs before squaring, because the squares hide a negative reading. A total at
+    # or under the devices' share leaves no resistor noise to report.
+    for name, value in (("noise_devices", devices), ("noise_total", total)):
+        if not value > 0:
+            raise BenchError(f"{name} = {value} uVrms is not a positive noise")
+    if not total > devices:
+        raise BenchError(f"noise_total = {total} uVrms is not above noise_devices = {devices} uVrms "
+                         f"(swapped runs, or resistor sources that added nothing)")
+    return devices, math.sqrt(total ** 2 - devices ** 2), total
 
 
 def main():
@@ -21,10 +37,9 @@ def main():
     noisy_netlist.write_text(noisy)
 
     template = ROOT / "benches/noise.sp"
-    devices = simulate(compose(template, ROOT, header, netlist), folder, "noise_devices", ["noise_uvrms"])
-    total = simulate(compose(template, ROOT, header, noisy_netlist), folder, "noise_total", ["noise_uvrms"])
-    devices, total = devices["noise_uvrms"], total["noise_uvrms"]
-    resistors = math.sqrt(max(total ** 2 - devices ** 2, 0.0))
+    devices_log = run(compose(template, ROOT, header, netlist), folder, "noise_devices")
+    total_log = run(compose(template, ROOT, header, noisy_netlist), folder, "noise_total")
+    devices, resistors, total = split(devices_log, total_log)
 
     print(f"note: ngspice's .noise gives res_xhigh_po no thermal noise, so 4kT/R of each of the "
           f"{count} resistor instances is added as a current source across it and carried by its "

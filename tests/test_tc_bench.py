@@ -9,8 +9,9 @@ def log_of(rows):
 
 
 def good_rows():
-    # plain reading 0.600 V + 10 uV per C; corrected one 0.601 V flat
-    return [(t, 0.6 + 1e-5 * t, 0.6 + 1e-5 * t, 0.601, 0.601) for t in TEMPERATURES]
+    # At 60 us the plain run reads 0.600 V + 10 uV per C and the corrected one 0.601 V flat.
+    # At 50 us the plain run is still 20 uV low and the corrected one 30 uV high, inside SETTLED_MV.
+    return [(t, 0.6 + 1e-5 * t - 2e-5, 0.6 + 1e-5 * t, 0.60103, 0.601) for t in TEMPERATURES]
 
 
 def test_reads_the_late_values_in_millivolts():
@@ -18,6 +19,14 @@ def test_reads_the_late_values_in_millivolts():
     assert plain[85] == pytest.approx(600.85)
     assert plain[-20] == pytest.approx(599.8)
     assert corrected[10] == pytest.approx(601.0)
+
+
+def test_every_point_is_the_60_us_reading():
+    # the 50 us readings would give 600.83 and 601.03 here
+    plain, corrected = points(log_of(good_rows()))
+    assert plain == pytest.approx({-20: 599.8, -5: 599.95, 10: 600.1, 25: 600.25, 40: 600.4, 55: 600.55,
+                                   70: 600.7, 85: 600.85})
+    assert corrected == pytest.approx({t: 601.0 for t in TEMPERATURES})
 
 
 def test_unsettled_plain_run_fails():

@@ -1,0 +1,1 @@
+* forvref test kit: no resistors
