@@ -100,14 +100,18 @@ xtie_n stage1 KICK load VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps
 
 * compensation
 * Cc about 52 pF (28 units) with gm1 of 48 uS and the core's gain of 0.4 puts
-* the crossover near 45 to 135 kHz, below the core's own phase lag at VB.
-* The nulling resistor is about 125 kohm at tt (1.8/gm2), so its zero sits
-* below the crossover and lifts the phase lost to the output pole (gm2 over
-* 9 pF on VG). Poly alone runs against 1/gm2 over the corners, so part of it is
-* a triode nfet on the stage1 side (gate at VDD), whose resistance rises at
-* ff_hot and falls at ss_cold. Note that this nfet turns off once stage1 comes
-* within a threshold of VDD, which opens the Miller path in large steps.
+* the crossover near 40 to 130 kHz, below the core's own phase lag at VB.
+* The nulling resistor is about 2/gm2, so its zero sits below the crossover and
+* lifts the phase lost to the output pole (gm2 over 9 pF on VG). Poly alone runs
+* against 1/gm2 over the corners, so part of it is a triode switch on the stage1
+* side, whose resistance rises at ff_hot and falls at ss_cold. The nfet alone
+* rose to several times 1/gm2 at 1.98 V, where stage1 sits near 1.2 V and the
+* body effect nearly turns it off, and the wake then settled over 10 us, so a
+* pfet with its gate at VSS carries the current at the high supply. Note that
+* the nfet turns off once stage1 comes within a threshold of VDD, which opens
+* the Miller path in large steps.
 xnull_mos stage1 VDD null VSS sky130_fd_pr__nfet_01v8 w=6.7 l=2 as=1.94 ad=1.94 ps=14.0 pd=14.0
+xnull_pmos stage1 VSS null VDD sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xnull_poly null comp VSS sky130_fd_pr__res_xhigh_po w=1 l=41
 xcomp1 comp OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcomp2 comp OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30

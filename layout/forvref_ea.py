@@ -76,7 +76,7 @@ GROUPS = {
             ["D:xload1t/2", "xload1t/2", "xload2t/2", "xload1d/2", "xload2d/2", "D:xload1t/2"],
             ["D:xload1t/2", "xload2d/2", "xload1d/2", "xload2t/2", "xload1t/2", "D:xload1t/2"],
             ["xinv0p", "xpass0p", "xinv1p", "xpass1p", "xinv2p", "xpass2p", "xkickp", "xhold",
-             "xtie_p", "xcomp_hold_p", "xcomp_pd", "xoff_stage1", "xdrive"],
+             "xtie_p", "xcomp_hold_p", "xcomp_pd", "xnull_pmos", "xoff_stage1", "xdrive"],
         ],
     },
 }
