@@ -3,7 +3,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CODES_LOG := build/signoff/forvref.sim.codes/spec/codes/tt/run.log
-CROSSING_BENCHES := function wake loop codes pd
+CROSSING_BENCHES := function wake first_wake short_pd loop codes pd
 
 .PHONY: all test pytest layout layout-plot signoff tables crossings tc-fine filter-tau waves plots model-records mismatch clean
 

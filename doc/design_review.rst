@@ -4,8 +4,12 @@ Design review
 The plan was reviewed before any circuit existed, by working concrete cases through it at the
 worst corner (rows 1 to 9). The first circuit then missed its untrimmed sigma and failed to start
 under mismatch, so the start-up, the mismatch budget, the loop and the CI time were planned again
-and reviewed a second time (rows 10 to 19). The table keeps each fault that could be shown, how the
-design answers it and which test covers it. "Exists" says whether that test runs in CI today.
+and reviewed a second time (rows 10 to 19). A third round looked at the landed circuit, whose first
+wake after a power-up in power-down missed the wake row, and at the plan's extensions beyond the
+specification, which are the layout of the whole macro, a block model, a noise budget and a
+fuse-load mode (rows 20 to 27, from the plan's design review, third round). The table keeps each
+fault that could be shown, how the design answers it and which test covers it. "Exists" says
+whether that test runs in CI today. A row whose fix is not built says so and is open.
 
 .. list-table::
    :header-rows: 1
@@ -76,9 +80,12 @@ design answers it and which test covers it. "Exists" says whether that test runs
      - A 220 kohm by 15 pF output filter has a 3.3 us time constant at tt and 4.1 us at ss_cold,
        over the 4 us that wake-up allows.
      - minor
-     - (R3 + R_F)(C_F + 5 pF) at most 2.8 us at tt, quoted at ss_cold in the datasheet.
-     - wake_error; the datasheet's figure at ss_cold
-     - wake_error yes, datasheet no
+     - (R3 + R_F)(C_F + 5 pF) at most 2.8 us at tt. On the schematic filter the deck of
+       `make filter-tau` reads 2.72 us at tt as ngspice runs the kit and 2.71 us with the poly
+       body's TC. At ss_cold it reads 3.36 us, and 3.77 us with the poly body's TC, under the 4 us.
+     - wake_error; `make filter-tau` at ss_cold (deck benches/filter_tau.sp, configuration
+       extra/filter_tau.toml)
+     - wake_error yes, filter-tau no (a make target)
    * - 8
      - A trim pin at a mid level turns on a unit's switch and its park together, which ties an EA
        input to VSS and can restart the core into case 1.
@@ -90,7 +97,9 @@ design answers it and which test covers it. "Exists" says whether that test runs
    * - 9
      - The noise stretch row sits near 75 uVrms before flicker noise, mostly from the EA.
      - minor
-     - The EA input stage runs at 4 uA, which fits the budget once the precharge copy is gated.
+     - The EA input stage runs at 4 uA, which the supply current allows once the precharge copy is
+       gated. The stretch row is still missed (row 23), at 123.0 to 126.3 uVrms over the corners on
+       the extracted EA (`.ci/run` at 7b5e0db) against 80 uVrms.
      - noise (stretch)
      - yes
    * - 10
@@ -124,7 +133,8 @@ design answers it and which test covers it. "Exists" says whether that test runs
      - serious
      - A mismatch budget by term, each term with the devices it needs, and each term measured by
        simulation.
-     - trimmed_sigma, sigma_ratio, untrimmed_sigma_cap, the table of terms in doc/mismatch.md
+     - trimmed_sigma, sigma_ratio, untrimmed_sigma_cap, the table of terms in Mismatch of the
+       untrimmed VREF (section Terms at tt)
      - yes
    * - 13
      - Two cheaper routes for the output copy do not exist at 1.5 V and -20 C. The standard pfet
@@ -140,8 +150,9 @@ design answers it and which test covers it. "Exists" says whether that test runs
        output pole falls to about 320 kHz (160 kHz with the precharge copy on) and the VB pole below
        1 MHz, leaving 16 to 29 degrees at the first cut's crossover.
      - serious
-     - The loop is designed again from the new capacitances with at least 3 uA in the second stage,
-       the precharge copy is sized for its own landing, and the margin is also shown with PC held on.
+     - The loop is designed again from the new capacitances with at least 3 uA in the second stage
+       (5 uA since row 21), the precharge copy is sized for its own landing, and the margin is also
+       shown with PC held on.
      - loop_phase_margin, our loop_pc_phase_margin row, wake_error
      - yes
    * - 15
@@ -168,7 +179,7 @@ design answers it and which test covers it. "Exists" says whether that test runs
        ngspice runs the continuous set (10.9 mV um, 4.64 %um).
      - minor
      - The budget uses the continuous set.
-     - the table of terms in doc/mismatch.md
+     - the table of terms in Mismatch of the untrimmed VREF (section Terms at tt)
      - yes
    * - 18
      - The start-up latch was armed only by PD, but the function bench ramps VDD with PD low.
@@ -184,3 +195,91 @@ design answers it and which test covers it. "Exists" says whether that test runs
        runs.
      - tc_box_resistor_tc
      - yes
+   * - 20
+     - The wake bench woke only a part that had been running. Powered up with PD high and woken at
+       40 us, VREF read 30 us later was 0.79 mV low at ff_hot, 5.2 mV low on ss at 1.98 V and 85 C
+       and 13.5 mV low on ff at 1.98 V and 85 C with high passives (code 000), because the
+       precharge landed about 30 mV low.
+     - serious
+     - The Miller capacitor is reset in power-down and set during the release hold (row 21), and the
+       second stage runs at 5 uA. The codes bench wakes every part once before its first code, as
+       the trim procedure does.
+     - our first_wake_error and short_pd_wake_error rows (codes 000, 100 and 111, PD pulses of 40 ns
+       and 1 us) and the locked wake row at every corner, the crossings run
+       (extra/crossings.toml), our start_mismatch_first_wake row
+     - yes, the crossings run outside CI
+   * - 21
+     - Parking every node that differs picks the wrong state. At the end of a 40 us power-down the
+       Miller plate comp was at 2.088 V after running and at 1.980 V after a power-up (ff, 1.98 V,
+       85 C, high passives). Adding 5.7 pC at power-up cut the first wake's error there from 10.95
+       to 1.38 mV, and removing it after running raised the later wake's error from 0.51 to 10.4 mV.
+       The charge also depended on the PD length.
+     - serious
+     - In cells/forvref_ea.spice comp is tied to OUT in power-down (xcomp_pd), so every power-down
+       ends with the capacitor empty whatever came before it. During the release hold comp is tied
+       to the load's diode node (xcomp_hold_p and xcomp_hold_n), which sets the charge near its
+       running value before the EA is let go. The second stage runs at 5 uA (drive W = 8.2 um, five
+       sink units, nulling nfet W = 6.7 um with a pfet beside it for the 1.98 V corners, nulling
+       poly L = 41 um), so the charge settles in time.
+       The release still ends after the fixed hold and does not wait on the capacitor itself. The
+       capacitor is set during the hold instead.
+     - our first_wake_error and short_pd_wake_error rows (PD pulses of 40 ns and 1 us) and the
+       locked wake row at every corner, the crossings run (extra/crossings.toml), our
+       start_mismatch_first_wake row
+     - yes, the crossings run outside CI
+   * - 22
+     - CI would pass 25 minutes once the layout splits each resistor into its segments (93 poly
+       instances instead of 12). The first-wake deck then took 16 to 17 s instead of 6 and the
+       function deck 5 to 6 s instead of 2 to 3, about 170 core-minutes in all. The fuse-load logic
+       at transistor level would cost about 47 minutes a corner.
+     - serious
+     - Not built. The core is not drawn yet and the project has no fuse-load logic, so every
+       resistor still reaches the simulations as one instance. Open.
+     - the recorded time of .ci/run and the README's core-minutes table
+     - yes
+   * - 23
+     - The noise plan cannot reach 80 uVrms. The unnamed terms add 51 uVrms, and the pnps' term is
+       mostly flicker noise (64.9 of 68.7 uV) that falls only as I^-0.35, so halving it would take
+       about 17 uA more against 5.7 uA left. More EA area puts 16 to 28 pF on VB and costs 10 to 20
+       degrees at the slow crossing. The best case stays near 89 uVrms.
+     - serious
+     - None, because the row is out of reach within the specification's limits. The stretch row
+       stays printed as missed, and no supply margin or VA and VB capacitance is spent on it.
+     - noise (stretch) at every corner
+     - yes
+   * - 24
+     - An extra wake before the first code removes the only first wake simulated with mismatch,
+       which was the trim bench's code 000.
+     - minor
+     - The codes bench, and with it the trim bench, wakes every part once before code 000. The start
+       bench's 40 samples include a first wake from a power-up in power-down.
+     - our start_mismatch_first_wake row (40 samples at -20 C on ss at 1.5 V and ff at 1.98 V)
+     - yes
+   * - 25
+     - The block model's .noise would miss the poly resistors' 4kT/R (about 119 against
+       126 uVrms), and a bench amplifier standing in for the EA would conflict with the check.
+     - minor
+     - Not built, as it belongs to the block model, which does not exist yet. Open.
+     - the model's noise beside the noise bench's at every corner, once the block model is built
+     - no
+   * - 26
+     - The fuse-load block had no time-out on FUSE_OK, so a bank that never answers would hold PD
+       high for ever. Its STATUS output was not in the port table, and the reason given for having
+       no Liberty view says there is no logic.
+     - minor
+     - Not built, because the project has no fuse-load logic yet. Open.
+     - the logic's self-checking bench, once it is built
+     - no
+   * - 27
+     - In the drawn EA the 3.5 fixed units of INP have their centroid at slot 5.86 against a centre
+       of 7, so a gradient across the array gives an offset that the common centroid was meant to
+       cancel.
+     - minor
+     - The claim holds for the layout as drawn now. In the middle row of the CAT group in
+       layout/forvref_ea.py, xinp_unit1, xinp_unit2 and xinp_unit3 sit in slots 6, 8 and 3 and the
+       two devices of the half unit in slots 1 and 13, while slot 11, the mirror of slot 3, holds a
+       dummy. With each half-unit device counted as a quarter unit this gives 5.86. The 1, 2 and 4
+       units are centred on slot 7. Symmetric placement and a centroid test of every matched group
+       are not built. Open.
+     - a centroid test of every matched group and the trim rows on the redrawn EA, once built
+     - no

@@ -51,14 +51,63 @@ was tried.
 
 ## Starts and wakes
 
-At every crossing and sign-off corner, codes 000 and 111, the start-up kicks once after the supply
-ramp and once after the wake, and KICKB rises once. The release comes 2.4 to 8.9 us after the ramp
-or the wake. After a wake VREF is within 1 % of its final value 4.6 to 12.2 us after the release.
-After a 1 us supply ramp it takes 9.1 to 36.4 us, the longest on the fast process with high
-passives, which is slower than the 10 us of a clean start (see the open items in failures.md).
+The waves bench (extra/waves.toml) starts the part in two ways at every sign-off corner and
+crossing, at codes 000 and 111. With first=0 it comes up from a 1 us supply ramp, and with first=1
+it comes up in power-down and is first woken at 40 us. Both runs then go down at 60 us and wake
+again at 100 us. The release is taken where KICKB rises, counted from the start of the ramp or from
+the fall of PD. VREF has settled once it stays within 1 % of its value at the end of the run, 60 us
+after the later wake. The figures come from `make waves` at commit a6957e7, whose cells and EA
+layout are those of ba9f475, with the uncommitted change to the waves deck that adds the first
+wake. The EA is extracted and the other blocks are schematics.
 
-The first wake after a power-up in power-down is slower than later ones. The codes bench reads code
-000 in that wake. At ss_high_hot its step to code 001 is 5.5 mV and at ff_passives_high 11.2 mV,
-where the other steps there are 1.7 to 2.7 mV, so code 000 reads about 3.7 and 9 mV low. The
-sign-off corners read 0.1 to 0.3 mV low. The smallest step there is taken between later codes and
-is not affected.
+| corner | code | ramp start, release / settled (us) | first wake, release / settled (us) | later wake, release / settled (us) |
+|---|---|---|---|---|
+| tt | 000 | 5.7 / 4.3 | 5.0 / 7.1 | 5.0 / 7.1 |
+| tt | 111 | 5.7 / 4.2 | 5.0 / 7.1 | 5.0 / 7.2 |
+| ss_cold | 000 | 9.8 / 9.6 | 9.5 / 9.4 | 9.4 / 9.2 |
+| ss_cold | 111 | 9.9 / 9.3 | 9.5 / 9.1 | 9.4 / 8.8 |
+| ff_hot | 000 | 4.9 / 4.7 | 4.3 / 3.0 | 4.3 / 2.9 |
+| ff_hot | 111 | 4.9 / 4.5 | 4.3 / 2.8 | 4.3 / 2.8 |
+| ff_high_cold | 000 | 4.0 / 3.8 | 2.9 / 4.7 | 2.9 / 4.6 |
+| ff_high_cold | 111 | 4.0 / 3.6 | 2.9 / 4.8 | 2.9 / 4.6 |
+| ss_high_hot | 000 | 6.7 / 3.2 | 5.6 / 5.4 | 5.6 / 5.4 |
+| ss_high_hot | 111 | 6.7 / 3.0 | 5.6 / 5.5 | 5.6 / 5.3 |
+| ff_low_hot | 000 | 8.1 / 8.7 | 7.9 / 8.4 | 7.9 / 8.5 |
+| ff_low_hot | 111 | 8.1 / 8.8 | 7.9 / 8.6 | 7.9 / 8.6 |
+| ff_passives_high | 000 | 5.9 / 4.7 | 3.9 / 7.9 | 3.9 / 8.1 |
+| ff_passives_high | 111 | 5.9 / 4.6 | 3.9 / 5.4 | 3.9 / 5.7 |
+| ss_passives_low | 000 | 10.4 / 4.1 | 10.0 / 1.7 | 9.9 / 2.1 |
+| ss_passives_low | 111 | 10.5 / 4.2 | 10.1 / 1.6 | 10.0 / 2.1 |
+
+The later wake is given from the ramp run. In the other run it releases at the same time and
+settles within 0.1 us of it.
+
+No start or wake chatters. Each has one kick and one KICKB rise. The top-up acts once during the
+release hold, for 0.1 to 0.6 us, in both wakes at ff_high_cold and ff_passives_high, in the first
+wake at tt (and at ss_high_hot, code 111), and in the ramp start at ff_low_hot just before KICKB
+rises. After a 1 us supply ramp VREF settles 3.0 to 9.6 us after the release. The longest is at
+ss_cold, code 000, released 9.8 us after the ramp. No start here takes more than the 10 us of a
+clean start, but ss_cold keeps only 0.4 us of margin.
+
+The first wake after a power-up in power-down now behaves like a later wake. It releases within
+about 0.1 us of it and settles within 0.5 us, and 20 us after the wake VREF is within 0.4 mV of
+the later wake's value at the same time. The bench powers down again 20 us after the first wake,
+so it does not reach the 30 us at which the codes bench reads, and the codes bench was not rerun
+for this.
+
+At ss_cold every start and wake creeps. VREF overshoots by 17 to 21 mV after the release, comes
+back into the 1 % band and then falls slowly. It is still 3.9 to 4.4 mV high 20 us after a wake
+and comes within 0.5 mV of its final value only about 30 us after it. At ff_low_hot VREF comes up
+from below and is still 0.9 to 1.0 mV low at 20 us. There, and at ss_passives_low, the precharge
+window closes before KICKB rises or within 1 us after it, and VREF is brought up by the filter
+alone after the release.
+
+VG does not ring while PC is on. During the release hold it lifts by 120 to 140 mV in the wakes
+at ff_high_cold and ff_passives_high, where the top-up pulls it back. After KICKB rises it makes
+one damped swing and is steady about 5 us later. The largest swing is in the ramp start at
+ff_passives_high, from 0.89 V at the release to 1.16 V at 7.3 us against a final 1.09 V. That
+start also differs from the wakes in another way. The kick takes VG about 0.3 V below its final
+value before ARM clears, and VREF rises to 1.19 V at 5.3 us while PC is on (0.80 V at
+ff_high_cold), while in every wake it stays below 0.66 V. The waveforms are in
+build/waves/code_000.png and code_111.png, with each start and wake on its own time scale in
+code_000_events.png and code_111_events.png.

@@ -258,6 +258,71 @@ starts and 16 wakes), in the integrated netlist.
   at 30, 40 and 60 us and did not move after that. The TC bench reads at 50 and 60 us and still
   fails where the two readings differ by 50 uV or more.
 
+## Third design: the first wake
+
+The wake bench woke only a part that had been running. Powered up with PD high and released at
+40 us, VREF read 30 us later was 0.79 mV low at ff_hot, 5.2 mV low on the ss process at 1.98 V and
+85 C and 13.5 mV low on the ff process at 1.98 V and 85 C with high passives (code 000, extracted EA
+at 0ceb100), where a later wake read within 0.04 mV at tt and ff_hot. The state that differed was
+the charge on the EA's Miller capacitor. After running, comp keeps its running voltage, about
+0.11 V above OUT, and with OUT parked at VDD the nulling nfet is off and comp stays above VDD (2.087
+against 1.978 V at the end of a 40 us power-down on that crossing, 1.909 against 1.798 V at tt). After
+a power-up the capacitor is empty, and the amplifier then has to move about 5.7 pC through the
+nulling resistor after the release, which is a slow mode of the loop (10 to 20 us where the
+resistor is high). The charge left also depended on how long PD lasted.
+
+Each attempt below was run with a study deck outside the project (power-up in power-down with a
+wake at 40 us, a later wake after 40 us of power-down, and a 1 us PD pulse, each read 30 us after
+its release against the value at 300 us), at tt, ss_cold, ff_hot and the five crossings, code 000,
+on the schematic unless it says otherwise.
+
+1. comp tied to OUT in power-down and to the load's diode node during the release hold, the
+   amplifier otherwise unchanged (3 uA second stage, nulling nfet W = 1 um and poly l = 40 um).
+   Every wake then came out the same after any history, but the charge at the release was 17 to
+   38 mV short of the running one, because the core's current at the release is still well below
+   its working value (VG 77 to 205 mV above its final level). The wakes read -1.2 mV on the ss
+   process at 1.98 V and 85 C and -4.0 mV on the ff process with high passives, the later wakes
+   included. There stage1 sits at 1.2 V, so the nulling nfet's body effect took it to 186 kohm
+   (gm2 times the whole resistor about 3.2, against 1.5 to 2.1 elsewhere), and the charge's error
+   settled over about 10 us.
+2. The drive at the core mirror's current density (W = 3 um), so that the running charge is near
+   zero and the tie to OUT in power-down and in the hold sets it exactly. The first wakes at 1.98 V
+   read within 0.2 mV, but at 1.5 V and -20 C the loop came up in a false state with VG at 0.05 V
+   and VREF at 1.235 V. The drive's largest current with stage1 at its lowest (4.7 uA) was below
+   the sink's, which grows with the core's current. The margin also fell to 26 degrees at ff_hot
+   and 7 degrees on the ff process at 1.5 V and 85 C, because the nulling nfet's resistance fell
+   below 1/gm2 with the drive's larger VSG.
+3. A poly-only nulling resistor (l = 55 to 90 um, the nfet removed), and in a second step part of
+   it bypassed during a window after the wake (the window driven from the deck). Power-down then
+   emptied the capacitor on its own, but the wakes still read up to 3 mV high at ss_cold and up to
+   8 mV on the ss process at 1.98 V and 85 C, because the core had not reached its working point
+   when the precharge window ended, and the margin swung from 23 to 99 degrees with the length. A
+   plain short as the bypass made the loop unstable (the core fell to zero at tt).
+4. Attempt 1's reset, with the second stage at 5 uA (drive W = 8.2 um, five sink units, gm2 about
+   23 uS) and the nulling resistor scaled with it (nfet W = 6.7 um, poly l = 41 um). The larger gm2
+   lowers the nulling resistor that the margin needs, so the charge's remaining error settles
+   faster. Every sign-off corner then met the new rows, but on the ff process at 1.98 V and 85 C
+   with high passives a wake after a 1 us PD pulse still read -0.82 mV, because the nfet's body
+   effect still set the resistor there.
+5. Kept: as 4, with a pfet (W = 1 um, L = 2 um, gate at VSS) beside the nulling nfet. It conducts
+   where stage1 sits high, at 1.98 V, and is off at 1.5 V and -20 C. On the extracted EA (the same
+   study deck at 470149d) the first wake read 0.03 mV at tt, 0.51 mV at ss_cold, 0.00 mV at ff_hot,
+   0.25 mV on the ss process at 1.98 V and 85 C and 0.09 mV on the ff process with high passives,
+   a later wake and a wake after a 1 us pulse within 0.17 mV of the first, and the margin was 52
+   degrees or more over the eight conditions with PC off or held on. Without the reset, the
+   amplifier of attempt 4 read -1.96 mV for the first wake on the ff process with high passives and
+   0.71 mV for the later wake at ss_cold.
+
+At the end of a 40 us power-down, comp and OUT now both sit at VDD after either history (1.800 V
+at tt, 1.980 V on the ff process at 1.98 V and 85 C with high passives, code 100, extracted EA, the
+same study deck at ba9f475). The release still comes after the start-up's fixed hold. The hold
+sets the capacitor's charge rather than waiting for it, so the charge at the release stays short of
+the running value by 12 to 38 mV, and the larger gm2 and the nulling switch are what make that
+harmless. The supply current rises by about 2 uA. At ss_cold the wakes still read about 0.5 mV high
+30 us after PD falls. There the precharge leaves VREF about 5 mV high when PC ends, with VG
+already settled, and the filter's 3.4 us time constant takes it down. Ending PC later, 6 us after
+the release, changed that reading by only 0.04 mV, so the precharge window was left as it was.
+
 ## Layout: error amplifier
 
 The checks below are those of `signoff run signoff/forvref_ea.toml` (Magic's and KLayout's DRC,
