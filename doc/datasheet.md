@@ -76,16 +76,18 @@ opens within 0.1 us. During the window a copy of the output mirror, 4.1 times MP
 VREF through R3/k. PC closes after 10.5 us at tt, 11.5 us at ss_cold and 9.9 us at ff_hot, and the
 filter then settles the last few millivolts on its own. VREF is read 30 us after PD falls.
 
-From a supply ramp with PD low, the start-up releases 2.4 to 8.9 us after the ramp at the corners
-and crossings, and VREF then settles within 1 % in 9.1 to 36.4 us (`make waves` at c517249,
-extracted EA with schematic core). The startup row reads VREF 100 us after the ramp.
+From a supply ramp with PD low, the start-up releases 4.0 to 10.5 us after the ramp at the corners
+and crossings, and VREF then settles within 1 % in 3.1 to 9.6 us. After a wake the release comes
+2.9 to 10.1 us after PD falls, and the first wake after a power-up in power-down releases and
+settles like a later one (`make waves` at b603277, extracted EA with schematic core). The startup
+row reads VREF 100 us after the ramp.
 
-The filter time constant is tau = (R3 + R_F)(C_F + C_load). At ss_cold, with res and cap high, we
-read R3 + R_F = 238.5 kohm and C_F = 8.99 pF from the kit's models in ngspice (a short deck run
-outside CI and not kept), so with the 5 pF load
-and 30 fF of wiring tau = 3.34 us (2.71 us at tt). ngspice gives res_xhigh_po no temperature
-coefficient. With the body's tc1 and tc2 from the kit's model card, R rises by 12.3 % at -20 C and
-tau becomes 3.76 us, still under the specification's 4 us.
+The filter time constant is tau = (R3 + R_F)(C_F + C_load). `make filter-tau` drives the filter
+through a copy of R3 with a current step, with the 5 pF load and 30 fF of wiring, and reads tau as
+the time to 63.2 % (benches/filter_tau.sp, schematic filter). At ss_cold, with res and cap high, it
+reads 3.36 us (2.72 us at tt). ngspice gives res_xhigh_po no temperature coefficient. With the
+body's tc1 and tc2 from the kit's model card put back, R rises by about 12 % at -20 C and tau
+becomes 3.77 us, still under the specification's 4 us (`make filter-tau` at c1195d5).
 
 | figure | tt | ss_cold | ff_hot | limit | run |
 |---|---|---|---|---|---|
@@ -108,8 +110,8 @@ A part is trimmed once at test, at 1.8 V and 27 C. The trim pins must only chang
 high, because a pin at a mid level turns on a unit's switch and its park at once and ties the EA's
 input to VSS.
 
-1. Power the part up and wake it once (PD low, then high again). The first wake after a power-up
-   in power-down settles more slowly than later ones.
+1. Power the part up and wake it once (PD low, then high again). The codes and trim benches
+   read the codes in this order.
 2. Set PD high.
 3. Set the code on T2, T1 and T0.
 4. Set PD low.
@@ -277,21 +279,16 @@ The trim picks code 100 for 24 % of the dies and the end codes 000 and 111 for 1
 
 ## Limits of the design
 
-The following are not met, or are met only at the specification's own corners:
+The following is not met:
 
 | item | figure | limit | run |
 |---|---|---|---|
 | output noise, 10 Hz to 100 kHz (stretch) | 123.0 to 126.3 uVrms over the corners | 80 uVrms | CI |
-| wake error on the ff process at 1.98 V and 85 C with high resistors and capacitors | 1.09 to 1.13 mV | 0.6 mV | crossings |
-| phase margin on the ss process at 1.5 V and -20 C with low resistors and capacitors | 44.7 to 47.5 deg | 45 deg | crossings |
-| first wake after a power-up in power-down, read at 30 us | 0.1 to 0.3 mV low at the corners, about 3.7 mV low at ss, 1.98 V, 85 C and 9 mV low at ff, 1.98 V, 85 C with high passives | 0.6 mV, which the wake row checks on a later wake | CI, crossings |
-| settling within 1 % after a 1 us supply ramp | 9.1 to 36.4 us after the start-up releases | no row (a clean start settles in 10 us) | waves |
 
 Most of the noise comes from the devices. On the schematic they gave 116 uVrms and the poly
 resistors 40 to 43 uVrms. The wiring capacitance that the layout adds on the EA's first stage costs
-both crossings some margin, as "forvref at the crossings" (section Results) describes. The
-first-wake error does not affect the trim if the tester wakes the part once before the first
-reading, as the trim procedure says.
+the crossings some margin, as "forvref at the crossings" (section Results) describes, but every
+crossing now meets the limits that the specification sets at its own corners.
 
 The core, start-up, power-down network and filter are not drawn yet, so their figures carry
 estimated wire loads. Magic's extraction puts 2.25 pF between OUT and comp for the metal 4 over
@@ -300,4 +297,5 @@ Miller capacitance in every figure here.
 
 The model is linear in each device's mismatch about the nominal operating point, and it leaves out
 the MIM capacitors, which carry no DC. It reads the codes from operating points, while the
-transistor benches read them 30 us after a wake, so the first wake's slow settling is not in it.
+transistor benches read them 30 us after a wake, so what VREF still moves by then (up to about
+0.5 mV at ss_cold) is not in it.

@@ -392,18 +392,13 @@ Magic's extraction and netgen's LVS) on the GDS that layout/forvref_ea.py writes
 
 ## Open
 
-- **Start-up settling.** Every start and wake of the waves bench (`make waves` at c517249, 8 conditions, codes
-  000 and 111, with the extracted EA) has one kick, and VREF enters 1 % of its final value 4.6 to
-  12.2 us after the release on a wake, but 9.1 to 36.4 us after it on a 1 us supply ramp, against the
-  10 us that a clean start allows. The slowest is the ramp on the ff process with high passives.
-  The rows read later than that and are met, but the amplifier's slow first stage (4 uA into 52 pF)
-  sets this, and a faster recovery needs a larger tail current or a smaller Miller capacitor.
-- **First wake after a power-up.** The first wake after a power-up in power-down still settles more
-  slowly than later ones. 30 to 35 us after it, VREF reads 0.1 to 0.3 mV low at the three corners
-  and up to 0.6 mV low on the ss process at 1.8 V and 27 C (8 trim samples), where the trim reads
-  code 000. A tester that powers the part up in power-down should wake it once before the trim.
-- **Output noise.** The noise bench reads 123.0 to 126.0 uVrms over the corners on the extracted EA
-  (`.ci/run` at 1adc003), against the 80 uVrms stretch row. On the schematic it read 121 to 124
-  uVrms, 117 uVrms from the devices and 38 to 43 uVrms from the poly resistors. The split
-  is now steady over the corners; the first cut's spread from 3 to 67 uVrms came with its
-  unsettled operating points. The device share was not broken down further.
+- **Output noise.** The noise bench read 123.0 to 126.3 uVrms over the corners on the extracted EA (`.ci/run` at 7b5e0db),
+  against the 80 uVrms stretch row. On the schematic it read 121 to 124 uVrms, 117 uVrms from the
+  devices and 38 to 43 uVrms from the poly resistors. The split is steady over the corners; the
+  first cut's spread from 3 to 67 uVrms came with its unsettled operating points. The device share
+  was not broken down further.
+
+The start-up settling after a 1 us supply ramp, which took up to 36.4 us after the release
+(`make waves` at c517249), now takes 3.1 to 9.6 us (`make waves` at b603277), and the first wake
+after a power-up in power-down is held by its own rows (see the third design above), so both are
+closed.

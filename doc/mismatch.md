@@ -10,22 +10,21 @@ below 3.5 mV, so that the trimmed sigma and the end-code TC drift stay inside th
 
 The table gives each term as a sigma at VREF at tt, code 100. The first-cut figures are the
 estimates for the first core, which measured 8.25 mV in all. The figures now come from one run of
-`make mismatch` (40 fixed-seed samples a group, see below) on the schematic at commit ba9f475, with
-the CAT unit of 1.86 um and the EA's Miller capacitor reset and 5 uA second stage. The run was made
-in the tree at a6957e7, which changes none of the files the script reads. Every block, the EA
-included, is a schematic here.
+`make mismatch` (40 fixed-seed samples a group, see below) on the schematic at commit b603277, with
+the CAT unit of 1.86 um and the EA's Miller capacitor reset, 5 uA second stage and nulling pfet.
+Every block, the EA included, is a schematic here.
 
 | term | first cut | now | budget | how it was measured |
 |---|---|---|---|---|
 | MP_O against MP_A | 6.4 mV | 1.31 mV | 1.8 mV | lvt PMOS mismatch alone, VREF times the deviation of I_O/I_A |
 | MP_A against MP_B | about 1.5 mV | 1.70 mV | 0.8 mV | lvt PMOS mismatch alone, deviation of I_B/I_A times -895 mV |
 | amplifier input offset times G_os | 3.2 mV | 1.24 mV | 1.5 mV | every MOS type alone, VB - VA times G_os = 5.62 |
-| R3 body | 2.2 mV | 1.15 mV (0.87 mV) | | resistor mismatch alone, R3 read as V(VRO)/I_O |
+| R3 body | 2.2 mV | 0.84 mV (0.87 mV) | | resistor mismatch alone, R3 read as V(VRO)/I_O |
 | R0 body | 1.9 mV | (0.64 mV) | | sensitivity times the kit's sigma |
 | R1A and R1B bodies | 0.8 mV | (0.29 and 0.93 mV) | | sensitivity times the kit's sigma |
-| all resistors | | 1.72 mV (1.45 mV) | 1.5 mV | resistor mismatch alone |
+| all resistors | | 1.52 mV (1.45 mV) | 1.5 mV | resistor mismatch alone |
 | Q1 against Q2 | about 0.5 mV | 0.43 mV | 0.5 mV | pnp mismatch alone |
-| total | 8.25 mV | 2.41 mV | 2.9 mV | every coefficient on |
+| total | 8.25 mV | 2.12 mV | 2.9 mV | every coefficient on |
 
 The figures in parentheses are sensitivity estimates. The amplifier's term splits into 0.62 mV from
 its lvt PMOS load and 1.08 mV from its lvt NMOS input pair, and the standard devices add 0.08 mV. No
@@ -36,12 +35,12 @@ against the 3.5 mV cap. The CAT step was first sized from 2.26 mV in this script
 with the extracted EA of that run, so the step is about 1.6 mV (the datasheet, section Statistical
 model). The 40 seeds of this script still draw below the model's figure.
 
-The resistor group reads 1.72 mV in this run against 1.43 mV on the cells before ba9f475, although
-no core resistor changed and each sensitivity below is the same to 0.1 mV. The difference is in the
-draw. Editing the EA moves the numbers that the fixed seeds give the core's resistors, while the MOS
-and pnp groups read as before. We checked this by hand with the EA of the commit before ba9f475 in a
-copy of the cells, and the script then read 1.43 mV for the group and 0.77 mV for R3 again. The
-population figure for the resistors is still the estimate of 1.45 mV.
+The resistor group moves from run to run of the EA's netlist although no core resistor changes.
+Adding or removing a device in the EA moves the numbers that the fixed seeds give the core's
+resistors, while the MOS and pnp groups read the same. The group read 1.43 mV before the Miller
+capacitor reset (0.77 mV for R3), 1.72 mV with the reset alone (ba9f475) and 1.52 mV with the
+nulling pfet added (b603277), with every sensitivity below the same to 0.1 mV. The population
+figure for the resistors is the estimate of 1.45 mV.
 
 The MP_A against MP_B term is twice its budget. The budget took it as the pair's mismatch seen
 through the change of delta-VBE alone, U_T times the current ratio error times G_os, which is about
@@ -50,7 +49,7 @@ on Q2 and R0 as a whole, and Q2 carries only 0.43 of the branch current. The mea
 is -895 mV per unit, six times larger. Only mirror area helps, since the term scales with
 1/sqrt(area), and meeting 0.8 mV alone would take MP_A and MP_B at about 4.5 times their present
 384 um² and as much again on VG. The output copy and the amplifier came in under their budgets,
-so the total stays under the budget's 2.9 mV even with this draw's resistor group above its 1.5 mV.
+so the total stays under the budget's 2.9 mV.
 
 ## Resistor sizes
 

@@ -4,11 +4,10 @@ The tc bench of the sign-off runs in 15 C steps, which can miss the peak of a bo
 7.5 C. `make tc-fine` (configuration extra/tc_fine.toml) runs the same bench in 5 C steps, 22
 temperatures from -20 to 85 C, at the three sign-off corners and codes 000, 011, 100 and 111.
 Each temperature is its own supply ramp, read at 50 and 60 us. The figures below come from one run
-of `make tc-fine` at commit ba9f475, with the CAT unit of 1.86 um, made in the tree at a6957e7,
-which changes none of the files the bench reads. The EA is its extracted layout (Magic, capacitance
-only), and the core, start-up, power-down network and filter are schematics. The target's command
-was run with `-j 3` (three ngspice at a time) and took 7 minutes. "As simulated" is ngspice's view,
-in which res_xhigh_po has no TC. "With poly TC" puts the body's tc1 and tc2 of the kit's continuous
+of `make tc-fine` at commit b603277, with the CAT unit of 1.86 um. The EA is its extracted
+layout (Magic, capacitance only), and the core, start-up, power-down network and filter are
+schematics. The run took 4 minutes on 8 cores. "As simulated" is ngspice's view, in which
+res_xhigh_po has no TC. "With poly TC" puts the body's tc1 and tc2 of the kit's continuous
 card back (the tc_box_resistor_tc row).
 
 | corner | code | slope as simulated (ppm/C) | box as simulated (ppm/C) | slope with poly TC (ppm/C) | box with poly TC (ppm/C) |
