@@ -98,8 +98,8 @@ whether that test runs in CI today. A row whose fix is not built says so and is 
      - The noise stretch row sits near 75 uVrms before flicker noise, mostly from the EA.
      - minor
      - The EA input stage runs at 4 uA, which the supply current allows once the precharge copy is
-       gated. The stretch row is still missed (row 23), at 123.0 to 126.3 uVrms over the corners on
-       the extracted EA (`.ci/run` at 7b5e0db) against 80 uVrms.
+       gated. The stretch row is still missed (row 23), at 112.8 to 140.5 uVrms over the corners on
+       the extracted EA (`.ci/run` at e8ce726) against 80 uVrms.
      - noise (stretch)
      - yes
    * - 10

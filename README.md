@@ -40,52 +40,53 @@ the mirror current passes a VBE/R threshold, and stays released until PD rises o
 
 Every figure below comes from the extracted error amplifier, with the core, start-up, power-down
 network and filter as schematics, and the model's from the model bench on the same netlists. They
-are from one run of `.ci/run` on a clean clone with an empty HOME at commit 7b5e0db on
-2026-12-25, in which `signoff run signoff/forvref.toml` and `signoff run signoff/forvref_ea.toml`
+are from one run of `.ci/run` on a clean clone with an empty HOME at commit e8ce726 on
+2026-12-26, in which `signoff run signoff/forvref.toml` and `signoff run signoff/forvref_ea.toml`
 both ended SIGNOFF PASS. Trim samples are 40 fixed seeds at tt and at ss_cold, and the model's are
 10,000 dies with one fixed seed.
 
 | row | limit | figure | where |
 |---|---|---|---|
-| function_typical (VREF, code 100, ramps of 1 us and 100 us) | 594 to 606 mV | 599.90 mV | tt |
-| startup (codes 000, 100, 111, both ramps) | 570 to 630 mV | 589.90 to 604.62 mV | all three corners |
-| trimmed_sigma (40 samples) | at most 2.0 mV | 0.498 mV | tt |
-| untrimmed_sigma (code 100, the same 40 samples) | reported; our cap 3.5 mV | 2.478 mV | tt |
-| sigma_ratio (goal) | at most 0.40 | 0.201 | tt |
+| function_typical (VREF, code 100, ramps of 1 us and 100 us) | 594 to 606 mV | 599.94 mV | tt |
+| startup (codes 000, 100, 111, both ramps) | 570 to 630 mV | 589.90 to 604.67 mV | all three corners |
+| trimmed_sigma (40 samples) | at most 2.0 mV | 0.497 mV | tt |
+| untrimmed_sigma (code 100, the same 40 samples) | reported; our cap 3.5 mV | 2.739 mV | tt |
+| sigma_ratio (goal) | at most 0.40 | 0.182 | tt |
 | slow_cold_within_9mv (40 samples) | at least 0.95 | 1.00 (40 of 40) | ss_cold |
-| tc_box (codes 000, 011, 100, 111) | at most 75 ppm/C | 11.1 to 61.4 ppm/C (worst ss_cold, code 000) | all three corners |
-| tc_box_resistor_tc (our row, poly TC put back) | at most 75 ppm/C | 8.4 to 53.2 ppm/C (worst tt, code 111) | all three corners |
-| supply_current | at most 24 uA | 18.34 uA | tt |
-| pd_current | at most 100 nA | 2.50 nA | ff_hot |
-| wake_error (codes 000, 100, 111) | at most 0.6 mV | 0.030 (tt), 0.382 (ss_cold), 0.042 mV (ff_hot) | |
-| loop_phase_margin (codes 000, 100, 111) | at least 45 deg | 77.4 (tt), 69.2 (ss_cold), 88.3 deg (ff_hot) | |
-| loop_pc_phase_margin (our row, PC held on) | at least 45 deg | 75.9 (tt), 68.3 (ss_cold), 86.7 deg (ff_hot) | |
-| start_mismatch_ramp, start_mismatch_wake (our rows, 40 samples at -20 C) | 570 to 630 mV | 587.8 to 600.0 mV after the ramp, 597.7 to 609.2 mV after the wake | ss at 1.5 V, ff at 1.98 V |
+| tc_box (codes 000, 011, 100, 111) | at most 75 ppm/C | 11.6 to 63.8 ppm/C (worst ss_cold, code 000) | all three corners |
+| tc_box_resistor_tc (our row, poly TC put back) | at most 75 ppm/C | 9.2 to 51.6 ppm/C (worst tt, code 111) | all three corners |
+| supply_current | at most 24 uA | 20.24 uA | tt |
+| pd_current | at most 100 nA | 2.52 nA | ff_hot |
+| wake_error (codes 000, 100, 111) | at most 0.6 mV | 0.041 (tt), 0.457 (ss_cold), 0.002 mV (ff_hot) | |
+| first_wake_error (our row, codes 000, 100, 111) | at most 0.6 mV | 0.033 (tt), 0.499 (ss_cold), 0.002 mV (ff_hot) | |
+| short_pd_wake_error (our row, PD of 40 ns and 1 us) | at most 0.6 mV | 0.029 (tt), 0.451 (ss_cold), 0.001 mV (ff_hot) | |
+| loop_phase_margin (codes 000, 100, 111) | at least 45 deg | 72.8 (tt), 80.2 (ss_cold), 60.8 deg (ff_hot) | |
+| loop_pc_phase_margin (our row, PC held on) | at least 45 deg | 71.9 (tt), 79.5 (ss_cold), 59.9 deg (ff_hot) | |
+| start_mismatch_ramp, start_mismatch_wake, start_mismatch_first_wake (our rows, 40 samples at -20 C) | 570 to 630 mV | 587.0 to 602.9 mV after the ramp, 596.8 to 612.0 mV after the wake, 587.0 to 602.9 mV after the first wake from a power-up in power-down | ss at 1.5 V, ff at 1.98 V |
 | trim_monotonic (smallest rising step) | at least 0.1 mV | 1.56 (tt), 1.26 (ss_cold), 1.96 mV (ff_hot) | |
 | model_sigma (model, 10,000 dies) | at most 2.0 mV | 0.546 mV | tt |
-| model_agreement (goal) | at most 0.20 | 0.096 (0.546 against 0.498 mV) | tt |
+| model_agreement (goal) | at most 0.20 | 0.097 (0.546 against 0.497 mV) | tt |
 | model_yield (stretch, within 6 mV after trim) | | 100.00 % | tt |
-| model_sigma_ratio (our row) | at most 0.40 | 0.205 | tt |
+| model_sigma_ratio (our row) | at most 0.40 | 0.202 | tt |
 | model_within_9mv (our row, 1.5 V, -20 C) | at least 95 % | 100.00 % | ss_cold |
-| psrr_10k (stretch) | at least 40 dB | 52.4 (tt), 43.2 (ss_cold), 50.6 dB (ff_hot) | |
-| noise, 10 Hz to 100 kHz (stretch) | at most 80 uVrms | 126.3 (tt), 123.0 (ss_cold), 125.1 uVrms (ff_hot), missed | |
+| psrr_10k (stretch) | at least 40 dB | 63.2 (tt), 37.2 (ss_cold), 55.1 dB (ff_hot), missed at ss_cold | |
+| noise, 10 Hz to 100 kHz (stretch) | at most 80 uVrms | 124.5 (tt), 112.8 (ss_cold), 140.5 uVrms (ff_hot), missed | |
 
-The EA alone (signoff/forvref_ea.toml, extracted, code 100) has an open-loop gain of 79.1 to
-81.8 dB at 1 Hz with the core's bias and 9 pF on its output. The planted faults are caught:
+The EA alone (signoff/forvref_ea.toml, extracted, code 100) has an open-loop gain of 79.2 to
+81.9 dB at 1 Hz with the core's bias and 9 pF on its output. The planted faults are caught:
 cat_weights (adjustment units wired 1, 4, 2) by trim_monotonic, cat_scale (W_U four times too wide)
-by model_sigma, and ea_layout by LVS. The loop has a DC gain of 70.6 to 73.6 dB and crosses over at
-66 to 74 kHz at the three corners.
+by model_sigma, and ea_layout by LVS. The loop has a DC gain of 70.9 to 73.8 dB and crosses over at
+61 to 93 kHz at the three corners.
 
-At tt the eight codes read 593.27, 595.06, 596.68, 598.30, 599.90, 601.49, 603.07 and 604.63 mV
-(codes bench), so the step is 1.56 to 1.78 mV. The first step reads larger because code 000 is read
-in the first wake after a power-up, which settles more slowly. The step is 0.586 of the model's
+At tt the eight codes read 593.47, 595.11, 596.74, 598.35, 599.96, 601.55, 603.12 and 604.69 mV
+(codes bench, after one wake at code 000), so the step is 1.56 to 1.64 mV. The step is 0.586 of the model's
 untrimmed sigma at tt (2.67 mV over 10,000 dies), as the solver gives for three binary pieces. The
 model, its fit and the solver are described in doc/datasheet.md, sections Statistical model and
 Trim step.
 
-Outside CI, the crossings of process, supply, temperature and passives are in doc/crossings.md.
-The box TC in 5 C steps (doc/tc_fine.md) and the mismatch terms (doc/mismatch.md) are still the
-schematic's, with the first CAT unit of 1.59 um.
+Outside CI, the crossings of process, supply, temperature and passives are in doc/crossings.md,
+the box TC in 5 C steps in doc/tc_fine.md (extracted EA) and the mismatch terms in doc/mismatch.md
+(schematic), all from runs at commit b603277 with the CAT unit of 1.86 um.
 
 ## Layout
 
@@ -103,15 +104,15 @@ ring around each group of rows.
 |---|---|---|
 | CAT pair | 3 rows of lvt fingers, L = 8 um, in one guard ring | the main devices A (INN) and B (INP) as 12 fingers of W = 15 um each, BAAB repeated in the lower row and ABBA in the upper one, so that both centroids lie at the array's centre; the units in the middle row, the 1 unit in the centre slot and the 2 and 4 units in pairs symmetric about it, with the fixed 3.5 units of B in the other slots (the odd one beside an end dummy); dummies at every row end |
 | load mirror | 2 rows in the n-well | each of the four devices as 2 fingers of W = 6.5 um in common centroid, t1 t2 d1 d2 in the first row and d2 d1 t2 t1 in the second, with dummies |
-| small PMOS | 1 row in the n-well | drive, trim switches, inverters, hold-off and power-down devices |
-| bias and small NMOS | 2 rows | tail, sink and bias fingers (W = 4 um, L = 4 um) with dummies; switches, parks, inverters, the nulling nfet and the nulling poly resistor |
+| small PMOS | 1 row in the n-well | drive, trim switches, inverters, hold-off, Miller reset, the nulling pfet and power-down devices |
+| bias and small NMOS | 2 rows | tail, sink and bias fingers (W = 4 um, L = 4 um) with dummies; switches, parks, inverters, the Miller reset, the nulling nfet and the nulling poly resistor |
 | Miller capacitor | 4 columns of 7 MIM units, 30 um x 30 um | column rails joined below the array (OUT), top-plate links joined above it (comp) |
 
 `signoff run signoff/forvref_ea.toml` checks the block alone: Magic's and KLayout's DRC, netgen
 LVS after Magic's extraction (capacitance only), its open-loop gain with the core's bias and VG
 load, and the planted fault ea_layout (one load-mirror gate left off its net), which LVS catches.
-The block is 187.7 um x 395.7 um, 74,266 um^2 in signoff's figure, of which the capacitor array
-takes 131 um x 221 um, about 39 %. In signoff/forvref.toml the EA has its layout key, so every
+The block is 187.7 um x 403.5 um, 75,730 um^2 in signoff's figure, of which the capacitor array
+takes 131 um x 221 um, about 38 %. In signoff/forvref.toml the EA has its layout key, so every
 bench simulates its extracted netlist, while the other four blocks are still schematics with their
 estimated wire loads between blocks.
 
@@ -137,9 +138,10 @@ At 1.8 V and 27 C, each of the eight codes is read in turn. For every code the p
 power-down, the code is set, PD is released, and VREF is read 30 us later. The code nearest
 0.600 V is kept, and a tie goes to the lower code (`forvref.trim.choose_code`). The trim pins must
 only change while PD is high, because a pin at a mid level turns on a unit's switch and its park at
-once and ties the amplifier input to VSS. The first wake after a power-up in power-down settles more
-slowly than later ones (up to 0.6 mV low at 30 us on the ss process), so a tester that powers the
-part up in power-down should wake it once before the first reading.
+once and ties the amplifier input to VSS. The part is woken once before the first reading, and the
+codes and trim benches do the same. Since the EA's Miller capacitor is reset in every power-down,
+the first wake after a power-up in power-down reads like any later one (the first_wake_error row),
+so the extra wake only keeps the tester's sequence the same as the benches'.
 
 ## Working on it
 
@@ -166,6 +168,7 @@ designed, one bench can be run at one corner with
 | `make test` | unit tests, then the sign-off run (CI) |
 | `make crossings` | each block's shortest bench at the crossings (extra/crossings.toml), recorded in doc/crossings.md |
 | `make tc-fine` | the box TC in 5 C steps (extra/tc_fine.toml), recorded in doc/tc_fine.md |
+| `make filter-tau` | the output filter's time constant at ss_cold, as ngspice runs the kit and with the poly body's TC put back (benches/filter_tau.sp, extra/filter_tau.toml), quoted in doc/datasheet.md |
 | `make waves` | the start and wake waveforms at every corner and crossing, plotted to build/waves/, with the release time and settling of each |
 | `make mismatch` | the untrimmed sigma split into its terms (scripts/mismatch_terms.py), recorded in doc/mismatch.md |
 | `make tables` | the gm/ID tables in tables/ from the kit's models (scripts/gmid_tables.py) |
@@ -182,29 +185,30 @@ scripts/core_netlist.py types out cells/forvref_core.spice, whose mirror is rows
 | bench | what it does | ngspice runs | core-minutes | longest run (s) |
 |---|---|---|---|---|
 | function | VREF 100 us after a supply ramp of 1 us or 100 us, at a given code | 20 | 1.2 | 5 |
-| trim | every code read 30 us after a wake at 1.8 V and 27 C, the nearest kept, then read 100 us after a supply ramp at the corner (forvref/trim_bench.py) | 120 | 33.4 | 25 |
-| codes | the eight-code table, each code read 30 us after a wake, and the smallest step | 3 | 1.2 | 24 |
-| start | a supply ramp at code 000 and a wake at code 111, VREF read 40 us after each | 80 | 7.7 | 7 |
-| tc | box TC from -20 to 85 C in 15 C steps, each point a supply ramp read at 50 and 60 us, as ngspice sees it and with the poly body's TC put back (forvref/tc_bench.py) | 12 | 6.9 | 37 |
-| supply | supply current from a transient, after the precharge window | 1 | 0.0 | 2 |
-| pd | supply current in power-down, from a transient | 1 | 0.1 | 3 |
-| wake | largest VREF error from 30 to 200 us after PD falls | 9 | 1.1 | 8 |
-| loop | loop gain broken at VG with a Tian probe, every gate load kept on VG, with PC off and held on | 18 | 3.5 | 13 |
+| trim | every code read 30 us after a wake at 1.8 V and 27 C, the nearest kept, then read 100 us after a supply ramp at the corner (forvref/trim_bench.py) | 120 | 46.7 | 40 |
+| codes | the eight-code table, after one wake at code 000, each code read 30 us after a wake, and the smallest step | 3 | 1.5 | 31 |
+| start | a supply ramp at code 000 and a wake at code 111, then the same sample powered up in power-down and woken at code 000, VREF read 40 us after each | 80 | 11.9 | 10 |
+| tc | box TC from -20 to 85 C in 15 C steps, each point a supply ramp read at 50 and 60 us, as ngspice sees it and with the poly body's TC put back (forvref/tc_bench.py) | 12 | 7.5 | 41 |
+| supply | supply current from a transient, after the precharge window | 1 | 0.1 | 3 |
+| pd | supply current in power-down, from a transient | 1 | 0.1 | 4 |
+| wake | largest VREF error from 30 to 200 us after PD falls | 9 | 1.2 | 8 |
+| first_wake | the same after the first wake from a power-up in power-down | 9 | 0.7 | 5 |
+| short_pd | the same after PD pulses of 40 ns and 1 us given to a running part | 18 | 2.0 | 7 |
+| loop | loop gain broken at VG with a Tian probe, every gate load kept on VG, with PC off and held on | 18 | 3.8 | 14 |
 | psrr | supply rejection at 10 kHz | 3 | 0.5 | 10 |
-| noise | .noise from 10 Hz to 100 kHz, plus 4kT/R of every poly resistor through its own transfer function (forvref/noise_bench.py) | 6 | 0.9 | 10 |
-| model | the model's fit: operating points at every code over temperature, one-sigma responses of every device at the trim and corner conditions, then 10,000 dies (forvref/model_bench.py) | 62 | 7.4 | 22 |
+| noise | .noise from 10 Hz to 100 kHz, plus 4kT/R of every poly resistor through its own transfer function (forvref/noise_bench.py) | 6 | 0.9 | 11 |
+| model | the model's fit: operating points at every code over temperature, one-sigma responses of every device at the trim and corner conditions, then 10,000 dies (forvref/model_bench.py) | 62 | 8.3 | 32 |
 | ea gain | the EA alone: open-loop gain at 1 Hz with the core's bias and VG load (signoff/forvref_ea.toml) | 3 | 0.0 | under 1 |
-| all | | 338 | 63.7 | 37 |
+| all | | 365 | 86.4 | 41 |
 
-The core-minutes come from the ngspice logs of the `.ci/run` at commit 7b5e0db
+The core-minutes come from the ngspice logs of the `.ci/run` at commit e8ce726
 (`python3 scripts/core_minutes.py build/signoff/forvref/spec`): each run uses one thread and writes
 its log as it goes, so the time from the log's creation to its last change is that run's time on one
 core. The planted fault cat_weights draws the EA again and reruns the codes bench at the three
-corners, cat_scale draws it again and reruns the model bench at tt (about 3.5 more core-minutes
-between them and 207 s of the run), and ea_layout takes a few seconds of Magic and netgen. The EA's
-DRC, extraction and LVS take about 20 s. That `.ci/run` took 14.0 minutes on 8 cores on a clean
-clone with an empty HOME, about 69 core-minutes in all, so a machine with two cores needs about 40
-minutes.
+corners, cat_scale draws it again and reruns the model bench at tt (232 s of the run between
+them), and ea_layout takes a few seconds of Magic and netgen. The EA's DRC, extraction and LVS
+take about 20 s. That `.ci/run` took 16.8 minutes on 8 cores on a clean clone with an empty HOME,
+about 95 core-minutes in all, so a machine with two cores needs about 50 minutes.
 
 The benches built on benches/harness.spice feed the pins through 1 kohm and the supply through
 10 ohm and load VREF with 5 pF, the loop bench drives its pins and supply from ideal sources with the

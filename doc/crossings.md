@@ -38,11 +38,12 @@ that of the codes bench.
 Every crossing starts, regulates, trims monotonically and meets the limits that the specification
 sets at its own corners, and our own first-wake and short power-down rows. The two misses of the
 earlier design are closed. On the fast process with high passives the wake error was 1.09 to 1.13
-mV, with the loop crossing over at about 245 kHz, and a first wake read about 9 mV low. The
-nulling nfet's body effect had taken the nulling resistor to several times 1/gm2 there. On the slow
-process with low passives the margin was 44.7 degrees (`make crossings` at 7b5e0db). The second
-stage now runs at 5 uA, the nulling resistor is scaled with it and has a pfet beside the nfet, and
-the Miller capacitor is reset in power-down (see the third design in failures.md). The lowest
+mV, with the loop crossing over at about 245 kHz, and the first_wake bench read 13.4 mV there
+(the same benches on the circuit at 0ceb100). The nulling
+nfet's body effect had taken the nulling resistor to several times 1/gm2 there. On the slow process
+with low passives the margin was 44.7 degrees (`make crossings` at 7b5e0db). The second stage now
+runs at 5 uA, the nulling resistor is scaled with it and has a pfet beside the nfet, and the Miller
+capacitor is reset in power-down (Design failures, section Third design: the first wake). The lowest
 margin is now on the fast process at 1.5 V and 85 C, at code 000.
 
 The layout still costs margin. At the earlier design's fast crossing, code 100, the extracted

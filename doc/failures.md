@@ -313,6 +313,25 @@ on the schematic unless it says otherwise.
    amplifier of attempt 4 read -1.96 mV for the first wake on the ff process with high passives and
    0.71 mV for the later wake at ss_cold.
 
+The project's first_wake and short_pd benches, run on the circuit at 0ceb100 (extracted EA) with
+the configurations of e8ce726, read these largest errors from 30 us after PD falls, over codes
+000, 100 and 111, before and after the change (after: `.ci/run` at e8ce726 and `make crossings` at
+b603277):
+
+| corner or crossing | first wake, before / after (mV) | PD pulse of 40 ns, before / after (mV) | PD pulse of 1 us, before / after (mV) |
+|---|---|---|---|
+| tt | 0.226 / 0.033 | 0.024 / 0.025 | 0.032 / 0.029 |
+| ss_cold | 0.176 / 0.499 | 0.071 / 0.130 | 0.426 / 0.451 |
+| ff_hot | 0.739 / 0.002 | 0.019 / 0.001 | 0.040 / 0.001 |
+| ff_low_hot | 0.044 / 0.007 | 0.001 / 0.000 | 0.002 / 0.008 |
+| ff_high_cold | 0.021 / 0.001 | 0.002 / 0.001 | 0.003 / 0.001 |
+| ss_high_hot | 4.977 / 0.245 | 0.268 / 0.185 | 0.269 / 0.076 |
+| ff_passives_high | 13.398 / 0.097 | 0.857 / 0.201 | 1.360 / 0.037 |
+| ss_passives_low | 0.012 / 0.009 | 0.002 / 0.001 | 0.004 / 0.006 |
+
+At ss_cold the first wake now reads worse than before (0.499 against 0.176 mV), because it now
+behaves like the later wake, which the wake row reads at 0.457 mV (0.382 mV before).
+
 At the end of a 40 us power-down, comp and OUT now both sit at VDD after either history (1.800 V
 at tt, 1.980 V on the ff process at 1.98 V and 85 C with high passives, code 100, extracted EA, the
 same study deck at ba9f475). The release still comes after the start-up's fixed hold. The hold
@@ -322,6 +341,17 @@ harmless. The supply current rises by about 2 uA. At ss_cold the wakes still rea
 30 us after PD falls. There the precharge leaves VREF about 5 mV high when PC ends, with VG
 already settled, and the filter's 3.4 us time constant takes it down. Ending PC later, 6 us after
 the release, changed that reading by only 0.04 mV, so the precharge window was left as it was.
+
+The 5 uA second stage cost supply rejection at ss_cold. The `.ci/run` at e8ce726 read 37.2 dB at
+10 kHz there, against the stretch row's 40 dB and 43.2 dB before (63.2 dB at tt and 55.1 dB at
+ff_hot, both better than before). On the schematic the psrr bench at ss_cold read 44.1 dB with the
+second stage at 3 uA and the nulling resistor sized for it, 40.0 dB at 4 uA and 37.7 dB at 5 uA,
+with the same reset and nulling pfet in each, and neither the reset nor the pfet moved it by more
+than 0.1 dB. The study deck's first wake at ss_cold read 0.68 mV at 3 uA, 0.60 mV at 4 uA and
+0.48 mV at 5 uA, so the row that binds was kept and the stretch row is listed in signoff/pending.
+The DC rejection at ss_cold falls with the second stage's current too (50.1, 47.9 and 46.8 dB),
+which we have not explained yet. The noise stretch row also moved, from 125.1 to 140.5 uVrms at
+ff_hot, where the new compensation leaves 61 degrees of margin instead of 88.
 
 ## Layout: error amplifier
 
@@ -392,11 +422,12 @@ Magic's extraction and netgen's LVS) on the GDS that layout/forvref_ea.py writes
 
 ## Open
 
-- **Output noise.** The noise bench read 123.0 to 126.3 uVrms over the corners on the extracted EA (`.ci/run` at 7b5e0db),
-  against the 80 uVrms stretch row. On the schematic it read 121 to 124 uVrms, 117 uVrms from the
-  devices and 38 to 43 uVrms from the poly resistors. The split is steady over the corners; the
-  first cut's spread from 3 to 67 uVrms came with its unsettled operating points. The device share
-  was not broken down further.
+- **Output noise.** The noise bench reads 112.8 to 140.5 uVrms over the corners on the extracted
+  EA (`.ci/run` at e8ce726), against the 80 uVrms stretch row. On the schematic the study runs at
+  b603277 read 122.7 uVrms at tt and 137.1 uVrms at ff_hot, 116 to 130 uVrms from the devices and
+  41 to 44 uVrms from the poly resistors. The device share was not broken down further.
+- **Supply rejection at ss_cold.** 37.2 dB at 10 kHz against the 40 dB stretch row (`.ci/run` at
+  e8ce726), a cost of the 5 uA second stage (see the third design above).
 
 The start-up settling after a 1 us supply ramp, which took up to 36.4 us after the release
 (`make waves` at c517249), now takes 3.1 to 9.6 us (`make waves` at b603277), and the first wake

@@ -27,13 +27,13 @@ Every block, the EA included, is a schematic here.
 | total | 8.25 mV | 2.12 mV | 2.9 mV | every coefficient on |
 
 The figures in parentheses are sensitivity estimates. The amplifier's term splits into 0.62 mV from
-its lvt PMOS load and 1.08 mV from its lvt NMOS input pair, and the standard devices add 0.08 mV. No
-trim bench run on these cells is recorded yet. The last one, in the `.ci/run` at 7b5e0db (extracted
-EA before the Miller capacitor reset), read an untrimmed sigma of 2.48 mV over its own 40 samples,
-against the 3.5 mV cap. The CAT step was first sized from 2.26 mV in this script (1.32 mV at VREF,
-0.586 of it). It is now sized from the statistical model's 10,000 dies, which give 2.67 mV at tt
-with the extracted EA of that run, so the step is about 1.6 mV (the datasheet, section Statistical
-model). The 40 seeds of this script still draw below the model's figure.
+its lvt PMOS load and 1.08 mV from its lvt NMOS input pair, and the standard devices add 0.08 mV.
+The trim bench of the `.ci/run` at e8ce726 (the same cells, extracted EA) read an untrimmed sigma of
+2.74 mV over its own 40 samples, against the 3.5 mV cap. The CAT step was first sized from 2.26 mV
+in this script (1.32 mV at VREF, 0.586 of it). It is now sized from the statistical model's 10,000
+dies, which gave 2.67 mV at tt when it was sized and 2.70 mV in that run, so the step is about 1.6
+mV (the datasheet, section Statistical model). The 40 seeds of this script still draw below the
+model's figure.
 
 The resistor group moves from run to run of the EA's netlist although no core resistor changes.
 Adding or removing a device in the EA moves the numbers that the fixed seeds give the core's
