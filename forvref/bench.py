@@ -81,8 +81,3 @@ def run(deck, folder, stem):
         raise BenchError(f"ngspice failed on {path} (exit {result.returncode}):\n{log[-2000:]}\n"
                          f"{error_path.read_text()[-1000:]}")
     return log
-
-
-def simulate(deck, folder, stem, names):
-    """Run the deck and read the named figures from its log."""
-    return figures(run(deck, folder, stem), names)

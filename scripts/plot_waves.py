@@ -31,6 +31,10 @@ def read(path):
     return dict(zip(COLUMNS, data.T))
 
 
+def corner_of(path):
+    return re.sub(r"_code_.*", "", path.parent.name)
+
+
 def rising(flags):
     return numpy.flatnonzero(~flags[:-1] & flags[1:]) + 1
 
@@ -87,7 +91,7 @@ def shade(axis, time, pc, level):
 
 def events(runs, code, out):
     """Each start and wake on its own time scale, with VREF's error beside the 1 % band."""
-    corners = [re.sub(r"_code_.*", "", path.parent.name) for path in runs[0]]
+    corners = [corner_of(path) for path in runs[0]]
     figure, axes = plt.subplots(3 * len(corners), 3, figsize=(12, 4.2 * len(corners)), sharex=True, squeeze=False,
                                 gridspec_kw={"height_ratios": [3, 2, 2] * len(corners)})
     panels = [(0, *EVENTS[0][0]), (1, *EVENTS[1][0]), (1, *EVENTS[1][1])]
@@ -138,7 +142,7 @@ def main():
     args = parser.parse_args()
 
     def place(path):
-        corner = re.sub(r"_code_.*", "", path.parent.name)
+        corner = corner_of(path)
         return ORDER.index(corner) if corner in ORDER else len(ORDER)
 
     runs = {first: sorted(pathlib.Path(args.spec).glob(f"*_code_{args.code}_first_{first}/waves.txt"), key=place)
@@ -151,7 +155,7 @@ def main():
         for column, path in enumerate(paths):
             wave = read(path)
             time = wave["time"] * 1e6
-            label = re.sub(r"_code_.*", "", path.parent.name)
+            label = corner_of(path)
             top, bottom = axes[2 * first][column], axes[2 * first + 1][column]
 
             # PC window shaded
