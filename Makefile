@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CODES_LOG := build/signoff/forvref.sim.codes/spec/codes/tt/run.log
 CROSSING_BENCHES := function wake first_wake short_pd loop codes pd
 
-.PHONY: all test pytest layout layout-plot signoff tables crossings tc-fine filter-tau waves plots model-records mismatch clean
+.PHONY: all test pytest layout layout-plot signoff tables crossings tc-fine filter-tau waves plots model-records noise-breakdown mismatch clean
 
 # whole circuit at tt: a supply ramp, a power-down and wake per code, the trim table
 all: layout
@@ -71,6 +71,10 @@ plots: layout
 MODEL_FIT := build/signoff/forvref.sim.model/spec/model/tt/model_fit.json
 model-records:
 	$(PYTHON) -m forvref.model $(MODEL_FIT) --records
+
+# the output noise by block and device group, from the last `make signoff`'s noise and model runs
+noise-breakdown:
+	$(PYTHON) scripts/noise_breakdown.py build/signoff/forvref/spec --corners tt,ss_cold,ff_hot
 
 SAMPLES ?= 40
 mismatch:

@@ -24,8 +24,11 @@ optran 0 0 0 0.1u 200u 10u
 op
 let vref_op_mv = 1000*v(vref)
 echo "vref_op_mv = $&vref_op_mv"
-noise v(vref) v.xbench.vsupply dec 20 10 100k 0
+* every generator's contribution is kept (points per summary 1) and written out,
+* for the breakdown by block and device group
+noise v(vref) v.xbench.vsupply dec 20 10 100k 1
 setplot noise2
+print all > noise_generators.txt
 if op1.vref_op_mv < 500 | op1.vref_op_mv > 700
   echo "error: the operating point is not the regulating one, no figure"
 else

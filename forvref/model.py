@@ -1,9 +1,14 @@
-"""Statistical model of VREF, from the terms that the model bench fits at each corner.
+"""Statistical model of VREF, composed from the terms that the model bench fits on two blocks.
 
     VREF(code, T, VDD) = VREF0(T) + G_os (V_os + V_cat(code, T)) + e_core + line (VDD - VDD_fit)
+    S_VREF(f) = |G_os(f)|^2 S_EA(f) + S_core(f)
 
-V_os is the amplifier's input offset, V_cat the CAT's input shift with its units' own mismatch, and
-e_core everything else. Each random term is a device's one-sigma draw times its response.
+The core closed by the amplifier gives VREF at code 100, G_os (the gain from a source in series
+with the amplifier's input to VREF), the line, e_core (each core device's one-sigma response at
+VREF), the temperature curve at code 100 and S_core, the core's own noise at VREF through the
+filter. The amplifier alone gives V_os (each of its devices' one-sigma shift of the offset, at
+the input), V_cat (the offset at every code, so the CAT's step per bit, and its units' draws)
+and S_EA, its input-referred noise. VREF0 is VREF at code 000 with every draw at zero.
 """
 
 import argparse
@@ -25,6 +30,7 @@ YIELD_MV = 6.0
 WITHIN_MV = 9.0
 BITS = 3
 TC_CODES = (0, 3, 4, 7)
+CENTRE_CODE = 4
 EA_BLOCK = "forvref_ea"
 NOISE_BAND_HZ = (10.0, 100e3)
 
@@ -53,90 +59,132 @@ def _field(table, key, where):
     return table[key]
 
 
+def _g_os(value, where):
+    g_os = _number(value, where)
+    if abs(g_os) < 1e-3:
+        raise ModelError(f"{where} is too small to carry the amplifier's input to VREF: {g_os!r}")
+    return g_os
+
+
+def _terms(table, key, where, size):
+    terms = _field(table, key, where)
+    if not isinstance(terms, list):
+        raise ModelError(f"{where}.{key} must be a list")
+    found = []
+    for index, term in enumerate(terms):
+        name = f"{where}.{key}[{index}]"
+        bit = _field(term, "bit", name)
+        if bit is not None and (isinstance(bit, bool) or bit not in range(BITS)):
+            raise ModelError(f"{name}.bit must be null or 0 to {BITS - 1}: {bit!r}")
+        found.append({"device": str(_field(term, "device", name)), "draw": str(_field(term, "draw", name)),
+                      "block": str(_field(term, "block", name)), "bit": bit,
+                      "sigma": _number(_field(term, "sigma", name), f"{name}.sigma", positive=True),
+                      size: _number(_field(term, size, name), f"{name}.{size}")})
+    return found
+
+
 class Condition:
-    """The fitted terms at one supply and temperature."""
+    """The terms of both blocks at one supply and temperature."""
 
     def __init__(self, table, where):
         self.vdd = _number(_field(table, "vdd", where), f"{where}.vdd", positive=True)
         self.temp = _number(_field(table, "temp", where), f"{where}.temp")
-        self.vref_mv = _numbers(_field(table, "vref_mv", where), f"{where}.vref_mv", CODES)
-        self.g_os = _number(_field(table, "g_os", where), f"{where}.g_os")
-        if abs(self.g_os) < 1e-3:
-            raise ModelError(f"{where}.g_os is too small to refer a shift to the input: {self.g_os!r}")
-        self.line = _number(_field(table, "line_mv_per_v", where), f"{where}.line_mv_per_v")
-        terms = _field(table, "terms", where)
-        if not isinstance(terms, list) or not terms:
-            raise ModelError(f"{where}.terms must be a non-empty list")
-        self.terms = []
-        for index, term in enumerate(terms):
-            name = f"{where}.terms[{index}]"
-            bit = _field(term, "bit", name)
-            if bit is not None and (isinstance(bit, bool) or bit not in range(BITS)):
-                raise ModelError(f"{name}.bit must be null or 0 to {BITS - 1}: {bit!r}")
-            self.terms.append({"device": str(_field(term, "device", name)), "draw": str(_field(term, "draw", name)),
-                               "block": str(_field(term, "block", name)), "bit": bit,
-                               "sigma": _number(_field(term, "sigma", name), f"{name}.sigma", positive=True),
-                               "mv": _number(_field(term, "mv", name), f"{name}.mv")})
+        core, amplifier = _field(table, "core", where), _field(table, "ea", where)
+        self.vref_centre = _number(_field(core, "vref_mv", f"{where}.core"), f"{where}.core.vref_mv")
+        self.g_os = _g_os(_field(core, "g_os", f"{where}.core"), f"{where}.core.g_os")
+        self.line = _number(_field(core, "line_mv_per_v", f"{where}.core"), f"{where}.core.line_mv_per_v")
+        self.core_terms = _terms(core, "terms", f"{where}.core", "mv")
+        if any(term["bit"] is not None for term in self.core_terms):
+            raise ModelError(f"{where}.core.terms hold an adjustment unit, which belongs to the amplifier")
+        self.offset_mv = _numbers(_field(amplifier, "offset_mv", f"{where}.ea"), f"{where}.ea.offset_mv", CODES)
+        self.ea_terms = _terms(amplifier, "terms", f"{where}.ea", "input_mv")
+        if not self.core_terms and not self.ea_terms:
+            raise ModelError(f"{where} holds no random term in either block")
 
-        # VREF0 and the input-referred step of each bit
-        self.vref0 = self.vref_mv[0]
-        self.steps = [(self.vref_mv[1 << bit] - self.vref0) / self.g_os for bit in range(BITS)]
+        # V_cat at each code against code 000, the step of each bit, and VREF0
+        self.cat = [offset - self.offset_mv[0] for offset in self.offset_mv]
+        self.steps = [self.cat[1 << bit] for bit in range(BITS)]
+        self.vref0 = self.vref_centre - self.g_os * self.cat[CENTRE_CODE]
+
+    @property
+    def terms(self):
+        """Every random term, one draw each: the core's, then the amplifier's."""
+        return self.core_terms + self.ea_terms
 
     def vref(self, code, draws):
-        """VREF in mV at a code for one die, given its draws (one per term)."""
-        offset = unit = core = 0.0
+        """VREF in mV at a code for one die, given its draws (one per term, in the order of terms)."""
+        if len(draws) != len(self.terms):
+            raise ModelError(f"{len(draws)} draws for {len(self.terms)} terms")
         selected = [(code >> bit) & 1 for bit in range(BITS)]
-        for term, draw in zip(self.terms, draws):
-            response = term["mv"] * draw
-            if term["bit"] is not None:
-                unit += selected[term["bit"]] * response
-            elif term["block"] == EA_BLOCK:
-                offset += response
-            else:
-                core += response
-        v_os = offset / self.g_os
-        v_cat = sum(selected[bit] * self.steps[bit] for bit in range(BITS)) + unit / self.g_os
-        return self.vref0 + self.g_os * (v_os + v_cat) + core
+        core_draws, ea_draws = draws[:len(self.core_terms)], draws[len(self.core_terms):]
+        e_core = sum(term["mv"] * draw for term, draw in zip(self.core_terms, core_draws))
+        v_os = sum(term["input_mv"] * draw for term, draw in zip(self.ea_terms, ea_draws) if term["bit"] is None)
+        v_cat = sum(selected[bit] * self.steps[bit] for bit in range(BITS))
+        v_cat += sum(selected[term["bit"]] * term["input_mv"] * draw
+                     for term, draw in zip(self.ea_terms, ea_draws) if term["bit"] is not None)
+        return self.vref0 + self.g_os * (v_os + v_cat) + e_core
+
+    @property
+    def vref_mv(self):
+        """VREF at each code with every draw at zero, from the amplifier's simulated offsets."""
+        return [self.vref0 + self.g_os * cat for cat in self.cat]
 
     def superposition_mv(self):
-        """Largest difference between the simulated codes and the sum of their bits' steps."""
-        return max(abs(self.vref(code, [0.0] * len(self.terms)) - self.vref_mv[code]) for code in range(CODES))
+        """Largest difference at VREF between the simulated codes and the sum of their bits' steps."""
+        return max(abs(self.g_os) * abs(self.cat[code] - sum(((code >> bit) & 1) * self.steps[bit]
+                                                              for bit in range(BITS)))
+                   for code in range(CODES))
 
     def budget(self):
         """Sigma in mV at VREF by group, at code 100."""
         groups = {}
-        for term in self.terms:
-            if term["bit"] is not None:
-                if term["bit"] != 2:
-                    continue
-                group = "CAT units"
-            elif term["block"] == EA_BLOCK:
-                group = "amplifier offset"
-            else:
-                group = f"{term['block']} {term['draw']}"
+        for term in self.core_terms:
+            group = f"{term['block']} {term['draw']}"
             groups[group] = groups.get(group, 0.0) + term["mv"] ** 2
+        for term in self.ea_terms:
+            if term["bit"] is None:
+                group = "amplifier offset"
+            elif term["bit"] == 2:
+                group = "CAT units"
+            else:
+                continue
+            groups[group] = groups.get(group, 0.0) + (self.g_os * term["input_mv"]) ** 2
         return {group: math.sqrt(total) for group, total in groups.items()}
+
+    def untrimmed_sum_mv(self):
+        """Root sum of squares of every term at code 100."""
+        return math.sqrt(sum(value ** 2 for value in self.budget().values()))
 
 
 class Curve:
-    """VREF at every code over temperature at the corner's supply, and the poly body's TC."""
+    """VREF at every code over temperature at the corner's supply, and the poly body's TC.
+
+    Each temperature holds the core's VREF and G_os at code 100, the amplifier's offset at
+    every code and VREF with the body TC put back; the codes compose as the equation says.
+    """
 
     def __init__(self, table, where):
         self.vdd = _number(_field(table, "vdd", where), f"{where}.vdd", positive=True)
-        self.temps = _numbers(_field(table, "temps", where), f"{where}.temps")
-        rows = _field(table, "vref_mv", where)
-        if not isinstance(rows, list) or len(rows) != len(self.temps):
-            raise ModelError(f"{where}.vref_mv needs one row of codes per temperature")
-        self.vref_mv = [_numbers(row, f"{where}.vref_mv[{index}]", CODES) for index, row in enumerate(rows)]
-        self.body_mv = _numbers(_field(table, "body_tc_mv", where), f"{where}.body_tc_mv", len(self.temps))
+        points = _field(table, "points", where)
+        if not isinstance(points, list):
+            raise ModelError(f"{where}.points must be a list")
+        self.temps, self.vref_mv, self.body_mv = [], [], []
+        for index, point in enumerate(points):
+            name = f"{where}.points[{index}]"
+            self.temps.append(_number(_field(point, "temp", name), f"{name}.temp"))
+            centre = _number(_field(point, "vref_mv", name), f"{name}.vref_mv")
+            g_os = _g_os(_field(point, "g_os", name), f"{name}.g_os")
+            offsets = _numbers(_field(point, "offset_mv", name), f"{name}.offset_mv", CODES)
+            self.vref_mv.append([centre + g_os * (offset - offsets[CENTRE_CODE]) for offset in offsets])
+            self.body_mv.append(_number(_field(point, "body_tc_mv", name), f"{name}.body_tc_mv"))
         if len(self.temps) < 5 or min(self.temps) > SPAN_C[0] or max(self.temps) < SPAN_C[1]:
-            raise ModelError(f"{where}.temps must hold at least five points over {SPAN_C[0]} to {SPAN_C[1]} C")
+            raise ModelError(f"{where}.points must hold at least five temperatures over {SPAN_C[0]} to {SPAN_C[1]} C")
 
         # cubic VREF0(T) and body shift, quadratic step of each bit
         self.vref0 = polyfit(self.temps, [row[0] for row in self.vref_mv], 3)
         self.steps = [polyfit(self.temps, [row[1 << bit] - row[0] for row in self.vref_mv], 2)
                       for bit in range(BITS)]
-        self.body = polyfit(self.temps, [body - row[4] for body, row in zip(self.body_mv, self.vref_mv)], 3)
+        self.body = polyfit(self.temps, [body - row[CENTRE_CODE] for body, row in zip(self.body_mv, self.vref_mv)], 3)
 
     def vref(self, code, celsius, body_tc=False):
         value = polyval(self.vref0, celsius)
@@ -144,13 +192,69 @@ class Curve:
         return value + (polyval(self.body, celsius) if body_tc else 0.0)
 
     def residual_mv(self):
-        """Largest distance of a simulated point from the fitted curve."""
+        """Largest distance of a composed point from the fitted curve."""
         return max(abs(self.vref(code, celsius) - row[code])
                    for celsius, row in zip(self.temps, self.vref_mv) for code in range(CODES))
 
     def tc_ppm(self, code, body_tc=False):
         grid = [SPAN_C[0] + step for step in range(int(SPAN_C[1] - SPAN_C[0]) + 1)]
         return box_tc_ppm({celsius: self.vref(code, celsius, body_tc) for celsius in grid})
+
+
+class Noise:
+    """S_VREF(f) = |G_os(f)|^2 S_EA(f) + S_core(f) at the corner's own condition, code 100."""
+
+    def __init__(self, table, where):
+        self.hz = _numbers(_field(table, "hz", where), f"{where}.hz")
+        size = len(self.hz)
+        self.g_os = _numbers(_field(table, "g_os", where), f"{where}.g_os", size)
+        self.ea_input = _numbers(_field(table, "ea_input_v", where), f"{where}.ea_input_v", size)
+        self.core = _numbers(_field(table, "core_v", where), f"{where}.core_v", size)
+        groups = _field(table, "groups_v", where)
+        if not isinstance(groups, dict):
+            raise ModelError(f"{where}.groups_v must map groups to densities")
+        self.groups = {str(group): _numbers(values, f"{where}.groups_v.{group}", size)
+                       for group, values in groups.items()}
+        if size < 2 or self.hz[0] > NOISE_BAND_HZ[0] or self.hz[-1] < NOISE_BAND_HZ[1]:
+            raise ModelError(f"{where}.hz must span {NOISE_BAND_HZ[0]:g} to {NOISE_BAND_HZ[1]:g} Hz")
+        if any(high <= low for low, high in zip(self.hz, self.hz[1:])):
+            raise ModelError(f"{where}.hz must rise")
+        if any(value < 0 for values in (self.g_os, self.ea_input, self.core) for value in values):
+            raise ModelError(f"{where} holds a negative gain or density")
+
+    def ea_power(self):
+        """|G_os(f)|^2 S_EA(f), the amplifier's share at VREF, in V^2/Hz."""
+        return [(gain * density) ** 2 for gain, density in zip(self.g_os, self.ea_input)]
+
+    def uvrms(self, power):
+        return 1e6 * math.sqrt(integrate(self.hz, power))
+
+    def figures(self):
+        amplifier = self.ea_power()
+        core = [density ** 2 for density in self.core]
+        return {"noise_ea_uvrms": self.uvrms(amplifier), "noise_core_uvrms": self.uvrms(core),
+                "noise_uvrms": self.uvrms([a + b for a, b in zip(amplifier, core)])}
+
+    def group_uvrms(self):
+        found = {"error amplifier": self.uvrms(self.ea_power())}
+        found.update({group: self.uvrms([density ** 2 for density in values]) for group, values in self.groups.items()})
+        return found
+
+
+def integrate(hz, power):
+    """Integral of a power density over frequency, each segment a power law between its ends, as
+    ngspice integrates its own .noise."""
+    total = 0.0
+    for (f1, p1), (f2, p2) in zip(zip(hz, power), zip(hz[1:], power[1:])):
+        if p1 <= 0 or p2 <= 0:
+            total += 0.5 * (p1 + p2) * (f2 - f1)
+            continue
+        slope = math.log(p2 / p1) / math.log(f2 / f1)
+        if abs(slope + 1) < 1e-9:
+            total += p1 * f1 * math.log(f2 / f1)
+        else:
+            total += p1 * f1 / (slope + 1) * ((f2 / f1) ** (slope + 1) - 1)
+    return total
 
 
 def polyfit(xs, ys, degree):
@@ -189,21 +293,10 @@ class Fit:
         self.trim = Condition(_field(table, "trim", "fit"), "trim")
         self.read = Condition(_field(table, "read", "fit"), "read")
         self.curve = Curve(_field(table, "curve", "fit"), "curve")
+        self.noise = Noise(_field(table, "noise", "fit"), "noise")
         trim_keys = [(term["device"], term["draw"]) for term in self.trim.terms]
         if trim_keys != [(term["device"], term["draw"]) for term in self.read.terms]:
             raise ModelError("trim and read must hold the same terms in the same order")
-        self.noise_hz = _numbers(_field(table["trim"], "noise_hz", "trim"), "trim.noise_hz")
-        self.noise_density = _numbers(_field(table["trim"], "noise_v_per_rthz", "trim"), "trim.noise_v_per_rthz",
-                                      len(self.noise_hz))
-        if len(self.noise_hz) < 2 or self.noise_hz[0] > NOISE_BAND_HZ[0] or self.noise_hz[-1] < NOISE_BAND_HZ[1]:
-            raise ModelError(f"trim.noise_hz must span {NOISE_BAND_HZ[0]:g} to {NOISE_BAND_HZ[1]:g} Hz")
-
-    def noise_uvrms(self):
-        total = 0.0
-        points = list(zip(self.noise_hz, self.noise_density))
-        for (f1, d1), (f2, d2) in zip(points, points[1:]):
-            total += 0.5 * (d1 ** 2 + d2 ** 2) * (f2 - f1)
-        return 1e6 * math.sqrt(total)
 
 
 def load_fit(path):
@@ -238,10 +331,12 @@ def sample(fit, samples=SAMPLES, seed=SEED, step_scale=1.0):
 
 
 def _scaled(condition, factor):
+    """The condition with every CAT step and unit draw scaled, about code 000."""
     scaled = copy.copy(condition)
+    scaled.cat = [cat * factor for cat in condition.cat]
     scaled.steps = [step * factor for step in condition.steps]
-    scaled.terms = [{**term, "mv": term["mv"] * factor} if term["bit"] is not None else term
-                    for term in condition.terms]
+    scaled.ea_terms = [{**term, "input_mv": term["input_mv"] * factor} if term["bit"] is not None else term
+                       for term in condition.ea_terms]
     return scaled
 
 
@@ -263,13 +358,12 @@ def figures(fit, samples=SAMPLES, seed=SEED):
         "band_high_mv": high,
     }
     result["sigma_ratio"] = result["trim_sigma_mv"] / result["untrim_sigma_mv"]
-    result["untrim_sum_mv"] = math.sqrt(sum(term["mv"] ** 2 for term in fit.trim.terms
-                                            if term["bit"] in (None, 2)))
+    result["untrim_sum_mv"] = fit.trim.untrimmed_sum_mv()
     result["g_os"] = fit.trim.g_os
     result["step_mv"] = (fit.trim.vref_mv[7] - fit.trim.vref_mv[0]) / 7
     result["superposition_mv"] = fit.trim.superposition_mv()
     result["line_mv_per_v"] = fit.trim.line
-    result["noise_uvrms"] = fit.noise_uvrms()
+    result.update(fit.noise.figures())
     result["curve_residual_mv"] = fit.curve.residual_mv()
     result["tc_ppm"] = max(fit.curve.tc_ppm(code) for code in TC_CODES)
     result["tc_res_ppm"] = max(fit.curve.tc_ppm(code, body_tc=True) for code in TC_CODES)
@@ -284,11 +378,14 @@ def report(fit, samples=SAMPLES, seed=SEED):
     lines.append("sigma at VREF by group, code 100, trim condition:")
     for group, value in sorted(fit.trim.budget().items(), key=lambda item: -item[1]):
         lines.append(f"  {group:<28} {value:7.3f} mV")
-    lines.append(f"input-referred step of each bit: " +
+    lines.append("input-referred step of each bit: " +
                  ", ".join(f"{1000 * step:.1f} uV" for step in fit.trim.steps))
     for code in TC_CODES:
         lines.append(f"box TC code {code:03b}: {fit.curve.tc_ppm(code):.1f} ppm/C, "
                      f"{fit.curve.tc_ppm(code, body_tc=True):.1f} ppm/C with the poly body's TC")
+    lines.append(f"noise at VREF by group, 10 Hz to 100 kHz, code 100, {fit.read.vdd:g} V, {fit.read.temp:g} C:")
+    for group, value in sorted(fit.noise.group_uvrms().items(), key=lambda item: -item[1]):
+        lines.append(f"  {group:<34} {value:7.2f} uVrms")
     lines.append(f"40-die sets of trimmed VREF: sigma from {result['band_low_mv']:.3f} to "
                  f"{result['band_high_mv']:.3f} mV (5 to 95 %), beside the model's {result['trim_sigma_mv']:.3f} mV")
     lines += [f"{name} = {value:.4f}" for name, value in result.items()]

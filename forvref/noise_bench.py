@@ -8,6 +8,7 @@ from forvref.bench import BenchError, compose, environment, figures, run
 from forvref.netlist import NetlistError, inject_noise
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+TEMPLATE = ROOT / "benches/noise.sp"
 
 
 def split(devices_log, total_log):
@@ -26,6 +27,16 @@ def split(devices_log, total_log):
     return devices, math.sqrt(total ** 2 - devices ** 2), total
 
 
+def noise_run(header, netlist, folder, stem):
+    """The noise deck's log, its every generator's integrated noise kept as STEM_generators.txt."""
+    log = run(compose(TEMPLATE, ROOT, header, netlist), folder, stem)
+    generators = pathlib.Path(folder, "noise_generators.txt")
+    if not generators.is_file():
+        raise BenchError(f"{stem} wrote no per-generator noise")
+    generators.replace(pathlib.Path(folder, f"{stem}_generators.txt"))
+    return log
+
+
 def main():
     env = environment("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
     header, netlist, folder = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], pathlib.Path(env["SIGNOFF_DIR"])
@@ -36,9 +47,8 @@ def main():
     noisy_netlist = folder / "cells_with_resistor_noise.spice"
     noisy_netlist.write_text(noisy)
 
-    template = ROOT / "benches/noise.sp"
-    devices_log = run(compose(template, ROOT, header, netlist), folder, "noise_devices")
-    total_log = run(compose(template, ROOT, header, noisy_netlist), folder, "noise_total")
+    devices_log = noise_run(header, netlist, folder, "noise_devices")
+    total_log = noise_run(header, noisy_netlist, folder, "noise_total")
     devices, resistors, total = split(devices_log, total_log)
 
     print(f"note: ngspice's .noise gives res_xhigh_po no thermal noise, so 4kT/R of each of the "

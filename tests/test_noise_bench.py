@@ -15,8 +15,9 @@ def log(name):
     return (CASES / name).read_text()
 
 
-def bench(monkeypatch, capsys, tmp_path, devices_case, total_case):
-    """Run the bench's main on case logs and return its printed figures."""
+def bench(monkeypatch, capsys, tmp_path, devices_case, total_case, generators=True):
+    """Run the bench's main on case logs and return its printed figures; each run writes its
+    per-generator file as the deck does, unless generators is false."""
     netlist = tmp_path / "cells.spice"
     netlist.write_text(CELLS)
     for name, value in {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": str(netlist),
@@ -26,7 +27,12 @@ def bench(monkeypatch, capsys, tmp_path, devices_case, total_case):
     # the deck names its netlist, so the log follows the netlist and not the run's name
     logs = {str(netlist): devices_case, str(tmp_path / "cells_with_resistor_noise.spice"): total_case}
     monkeypatch.setattr(noise_bench, "compose", lambda template, root, header, cells: str(cells))
-    monkeypatch.setattr(noise_bench, "run", lambda deck, folder, stem: log(logs[deck]))
+    def run(deck, folder, stem):
+        if generators:
+            pathlib.Path(folder, "noise_generators.txt").write_text(f"onoise_total = {stem}\n")
+        return log(logs[deck])
+
+    monkeypatch.setattr(noise_bench, "run", run)
     noise_bench.main()
     return figures(capsys.readouterr().out, PRINTED)
 
@@ -38,6 +44,14 @@ def test_devices_above_resistors(monkeypatch, capsys, tmp_path):
     found = bench(monkeypatch, capsys, tmp_path, "noise_devices_120.log", "noise_total_130.log")
     assert found == pytest.approx({"noise_devices_uvrms": 120.0, "noise_resistors_uvrms": 50.0,
                                    "noise_uvrms": 130.0})
+    # each run's generators are kept under its own name
+    assert (tmp_path / "noise_total_generators.txt").read_text() == "onoise_total = noise_total\n"
+    assert (tmp_path / "noise_devices_generators.txt").read_text() == "onoise_total = noise_devices\n"
+
+
+def test_run_without_generators_fails(monkeypatch, capsys, tmp_path):
+    with pytest.raises(BenchError, match="noise_devices wrote no per-generator noise"):
+        bench(monkeypatch, capsys, tmp_path, "noise_devices_120.log", "noise_total_130.log", generators=False)
 
 
 def test_resistors_above_devices(monkeypatch, capsys, tmp_path):
