@@ -420,6 +420,27 @@ Magic's extraction and netgen's LVS) on the GDS that layout/forvref_ea.py writes
   PC row (`.ci/run` at d1c71d4). The bench now gives the core's nodes a guess near the working
   point, as the noise bench does, and all 18 runs regulate.
 
+## Model from blocks
+
+- **The core's bench left by ngspice's transient operating point.** The core closed by the
+  amplifier, with the start-up on VG, took its operating point from `optran` as the whole circuit
+  had. At ff, 1.98 V and -5 C it landed with VG at 0 V and VREF at 1.74 V with every `optran`
+  setting tried (60 and 200 us, 10 and 20 us ramps, 50 and 100 ns steps), where a plain transient
+  from 0 V with the supply ramped over 10 us settles to 599.66 mV. The bench now powers up in a
+  transient (`tran ... uic`, kept from 59.9 to 60 us, 1.2 s) and solves every operating point from
+  nodesets at that transient's end. With the default maximum step of a run kept from 59.9 us the
+  transient took 22 s, so the step is capped at 0.5 us.
+- **The line's ends.** Reached from the 1.8 V point at the trim condition on ss, the 1.5 V end fell
+  into a false state of the poly model (VREF at 6.36 V, VG at 0 V): by `op` from the nodesets, by a
+  DC sweep in 10 mV and in 2 mV steps (the sweep read 600.4 mV down to 1.516 V, then jumped between
+  false states and back), and `optran`, once the supply source carried the power-up's ramp, left the
+  whole core at 0 V. Each end now has its own
+  power-up and operating point (two runs an end); the line at ss_cold's trim condition reads
+  -0.258 mV/V, as the whole circuit's fit had.
+- **Pins held at 1.8 V.** The first core bench drove PDB, PCB and the trim pins from fixed sources,
+  so at the line's 1.5 V end they sat above the supply. They are now behavioural sources that follow
+  VDD, as the harness's pin drivers do.
+
 ## Open
 
 - **Output noise.** The noise bench reads 112.8 to 140.5 uVrms over the corners on the extracted
