@@ -244,8 +244,11 @@ whether that test runs in CI today. A row whose fix is not built says so and is 
        degrees at the slow crossing. The best case stays near 89 uVrms.
      - serious
      - None, because the row is out of reach within the specification's limits. The stretch row
-       stays printed as missed, and no supply margin or VA and VB capacitance is spent on it.
-     - noise (stretch) at every corner
+       stays printed as missed, and no supply margin or VA and VB capacitance is spent on it. The
+       breakdown by block and device group (datasheet, section Noise, CI at 057001a) confirms it:
+       the core alone gives 87.4 uVrms at tt, and the EA's largest share is its bias diode
+       (69 of 90 uVrms), which a filter on the bias line could remove without meeting the row.
+     - noise (stretch) at every corner, and the breakdown by scripts/noise_breakdown.py
      - yes
    * - 24
      - An extra wake before the first code removes the only first wake simulated with mismatch,
@@ -259,9 +262,13 @@ whether that test runs in CI today. A row whose fix is not built says so and is 
      - The block model's .noise would miss the poly resistors' 4kT/R (about 119 against
        126 uVrms), and a bench amplifier standing in for the EA would conflict with the check.
      - minor
-     - Not built, as it belongs to the block model, which does not exist yet. Open.
-     - the model's noise beside the noise bench's at every corner, once the block model is built
-     - no
+     - Built. The model bench simulates the core closed by the real, extracted EA and the EA alone,
+       and both benches' .noise carry each poly resistor's 4kT/R, added by the same netlist edit
+       as the noise bench's. The model's noise is 0.980, 0.982 and 0.980 of the whole circuit's at
+       tt, ss_cold and ff_hot (CI at 057001a). Closed.
+     - our model_noise_agreement row at every corner, and the known-answer tests of the core's
+       noise reading (tests/test_model_blocks.py)
+     - yes
    * - 26
      - The fuse-load block had no time-out on FUSE_OK, so a bank that never answers would hold PD
        high for ever. Its STATUS output was not in the port table, and the reason given for having

@@ -148,7 +148,8 @@ def noise_lines(tag):
 
 
 def fit(header, netlist, folder, tag, vdd, temp, parts, loads, noise=False):
-    """The core's terms at one condition, from its operating point and one run of draws."""
+    """The core's terms at one condition: its power-up and operating point, one run of the noise,
+    the draws and the offset step, and each end of the line from its own power-up."""
     point = operating_point(header, netlist, folder, tag, vdd, temp, parts, loads)
     control = noise_lines(tag) if noise else []
     control += ["op"] + read("nominal")
@@ -165,8 +166,7 @@ def fit(header, netlist, folder, tag, vdd, temp, parts, loads, noise=False):
     result.update({"vdd": vdd, "temp": temp, "bias": point.bias,
                    "va_minus_vb_mv": 1000 * (point.nodes["va"] - point.nodes["vb"])})
     if noise:
-        result["noise"] = core_noise(pathlib.Path(folder, f"noise_{tag}.raw"), values, result["g_os"],
-                                     f"fit_{tag}.log")
+        result["noise"] = core_noise(pathlib.Path(folder, f"noise_{tag}.raw"), result["g_os"], f"fit_{tag}.log")
     return result, point
 
 
@@ -218,7 +218,7 @@ def check_gain(dc, at_10hz, where):
         raise BenchError(f"G_os is {dc:.4f} from the DC step but {at_10hz:.4f} at 10 Hz in {where}")
 
 
-def core_noise(path, values, g_os, where):
+def core_noise(path, g_os, where):
     """The offset source's transfer to VREF and the core's own noise there, over frequency.
 
     The amplifier's generators are left out: the model adds them from the amplifier's own bench.
@@ -243,12 +243,12 @@ def core_noise(path, values, g_os, where):
         groups = powers(noisy_devices(vectors))
     except NoiseNameError as error:
         raise BenchError(f"{path.name}: {error}") from None
-    total = [sum(values) for values in zip(*groups.values())]
+    total = [sum(powers_) for powers_ in zip(*groups.values())]
     output = [value ** 2 for value in vectors["onoise_spectrum"]]
     if max(abs(part / whole - 1) for part, whole in zip(total, output)) > 1e-3:
         raise BenchError(f"the generators in {path.name} do not add up to its output noise")
     groups.pop("error amplifier", None)
-    core = [sum(values) for values in zip(*groups.values())]
+    core = [sum(powers_) for powers_ in zip(*groups.values())]
     return {"hz": hz, "g_os": gain, "core_v": [math.sqrt(value) for value in core],
             "groups_v": {group: [math.sqrt(value) for value in power] for group, power in groups.items()}}
 

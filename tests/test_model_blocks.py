@@ -84,7 +84,7 @@ def test_core_garbled_log_fails(log, message):
 
 
 def test_core_noise_leaves_the_amplifier_out():
-    noise = model_core.core_noise(NOISE_RAW, {}, -5.6, "fit.log")
+    noise = model_core.core_noise(NOISE_RAW, -5.6, "fit.log")
     assert noise["hz"] == [10.0, 1000.0, 100000.0]
     assert noise["g_os"] == pytest.approx([5.6, 5.6, 3.0])
     # the pnp's 130 nV, MP_A's 60 nV and R0's 40 nV, without the amplifier's 50 nV
@@ -106,12 +106,12 @@ def test_core_noise_garbled_fails(tmp_path, edit, message):
     path = tmp_path / "noise.raw"
     path.write_text(edit(NOISE_RAW.read_text()))
     with pytest.raises(BenchError, match=message):
-        model_core.core_noise(path, {}, -5.6, "fit.log")
+        model_core.core_noise(path, -5.6, "fit.log")
 
 
 def test_core_noise_transfer_must_match_g_os():
     with pytest.raises(BenchError, match="noise transfer at 10 Hz is 5.6000 against"):
-        model_core.core_noise(NOISE_RAW, {}, -4.0, "fit.log")
+        model_core.core_noise(NOISE_RAW, -4.0, "fit.log")
 
 
 # the amplifier alone

@@ -47,3 +47,32 @@ def test_groups_that_miss_the_total_fail(tmp_path):
 def test_missing_run_fails(tmp_path):
     with pytest.raises(noise_breakdown.BreakdownError, match="cannot read"):
         noise_breakdown.table(tmp_path, ["tt"])
+
+
+CELLS = """.subckt forvref_ea VDD VSS INP INN OUT IB T0 T1 T2 PD PDB KICKB
+X3 tail INP stage1 VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=8
+X7 VSS IB IB VSS sky130_fd_pr__nfet_01v8 w=4 l=4
+.ends
+"""
+ROLE_GENERATORS = GENERATORS + """onoise_total.m.xbench.xdut.xea.x7.msky130_fd_pr__nfet_01v8 = 5.000000e-05
+onoise_total.m.xbench.xdut.xea.x7.msky130_fd_pr__nfet_01v8.1overf = 3.000000e-05
+onoise_total.m.xbench.xdut.xea.x7.msky130_fd_pr__nfet_01v8.id = 4.000000e-05
+"""
+
+
+def test_amplifier_by_role(tmp_path):
+    folder = run_folder(tmp_path, ROLE_GENERATORS)
+    (folder / "noise/tt/cells.spice").write_text(CELLS)
+    roles = noise_breakdown.amplifier_roles(folder / "noise/tt")
+    assert roles == pytest.approx({("input pair and CAT units", "flicker"): 120.0, ("bias diode", "flicker"): 30.0,
+                                   ("bias diode", "other"): 40.0})
+    lines = noise_breakdown.amplifier_table(folder, ["tt"])
+    assert "| bias diode | 30.0 | 40.0 |" in lines
+    assert lines[-1] == f"| **amplifier** | **{(120 ** 2 + 30 ** 2) ** 0.5:.1f}** | **40.0** |"
+
+
+def test_amplifier_device_missing_from_the_netlist_fails(tmp_path):
+    folder = run_folder(tmp_path, ROLE_GENERATORS)
+    (folder / "noise/tt/cells.spice").write_text(CELLS.replace("X7 ", "X8 "))
+    with pytest.raises(noise_breakdown.BreakdownError, match="noisy device x7 is not in"):
+        noise_breakdown.amplifier_roles(folder / "noise/tt")

@@ -40,9 +40,10 @@ the mirror current passes a VBE/R threshold, and stays released until PD rises o
 
 Every figure below comes from the extracted error amplifier, with the core, start-up, power-down
 network and filter as schematics, and the model's from the model bench on the same netlists. They
-are from one run of `.ci/run` on a clean clone with an empty HOME at commit e8ce726 on
+are from one run of `.ci/run` on a clean clone with an empty HOME at commit 057001a on
 2026-12-26, in which `signoff run signoff/forvref.toml` and `signoff run signoff/forvref_ea.toml`
-both ended SIGNOFF PASS. Trim samples are 40 fixed seeds at tt and at ss_cold, and the model's are
+both ended SIGNOFF PASS. Its transistor figures equal those of the earlier `.ci/run` at e8ce726,
+which the plots and records below were made beside, since the circuit has not changed since. Trim samples are 40 fixed seeds at tt and at ss_cold, and the model's are
 10,000 dies with one fixed seed.
 
 | row | limit | figure | where |
@@ -64,11 +65,12 @@ both ended SIGNOFF PASS. Trim samples are 40 fixed seeds at tt and at ss_cold, a
 | loop_pc_phase_margin (our row, PC held on) | at least 45 deg | 71.9 (tt), 79.5 (ss_cold), 59.9 deg (ff_hot) | |
 | start_mismatch_ramp, start_mismatch_wake, start_mismatch_first_wake (our rows, 40 samples at -20 C) | 570 to 630 mV | 587.0 to 602.9 mV after the ramp, 596.8 to 612.0 mV after the wake, 587.0 to 602.9 mV after the first wake from a power-up in power-down | ss at 1.5 V, ff at 1.98 V |
 | trim_monotonic (smallest rising step) | at least 0.1 mV | 1.56 (tt), 1.26 (ss_cold), 1.96 mV (ff_hot) | |
-| model_sigma (model, 10,000 dies) | at most 2.0 mV | 0.546 mV | tt |
-| model_agreement (goal) | at most 0.20 | 0.097 (0.546 against 0.497 mV) | tt |
+| model_sigma (model, 10,000 dies) | at most 2.0 mV | 0.545 mV | tt |
+| model_agreement (goal) | at most 0.20 | 0.097 (0.545 against 0.497 mV) | tt |
 | model_yield (stretch, within 6 mV after trim) | | 100.00 % | tt |
-| model_sigma_ratio (our row) | at most 0.40 | 0.202 | tt |
+| model_sigma_ratio (our row) | at most 0.40 | 0.204 | tt |
 | model_within_9mv (our row, 1.5 V, -20 C) | at least 95 % | 100.00 % | ss_cold |
+| model_noise_agreement (our row, the model's noise over the whole circuit's) | 0.9 to 1.1 | 0.980 (tt), 0.982 (ss_cold), 0.980 (ff_hot) | |
 | psrr_10k (stretch) | at least 40 dB | 63.2 (tt), 37.2 (ss_cold), 55.1 dB (ff_hot), missed at ss_cold | |
 | noise, 10 Hz to 100 kHz (stretch) | at most 80 uVrms | 124.5 (tt), 112.8 (ss_cold), 140.5 uVrms (ff_hot), missed | |
 
@@ -80,9 +82,11 @@ by model_sigma, and ea_layout by LVS. The loop has a DC gain of 70.9 to 73.8 dB 
 
 At tt the eight codes read 593.47, 595.11, 596.74, 598.35, 599.96, 601.55, 603.12 and 604.69 mV
 (codes bench, after one wake at code 000), so the step is 1.56 to 1.64 mV. The step is 0.586 of the model's
-untrimmed sigma at tt (2.67 mV over 10,000 dies), as the solver gives for three binary pieces. The
-model, its fit and the solver are described in doc/datasheet.md, sections Statistical model and
-Trim step.
+untrimmed sigma at tt (2.67 mV over 10,000 dies when it was sized), as the solver gives for three
+binary pieces. The model is composed from two block benches, the core closed by the amplifier and
+the amplifier alone; it, its fit and the solver are described in the forvref datasheet, sections
+Statistical model and Trim step, and the noise's breakdown by block and device group in its
+section Noise.
 
 Outside CI, the crossings of process, supply, temperature and passives are in doc/crossings.md,
 the box TC in 5 C steps in doc/tc_fine.md (extracted EA) and the mismatch terms in doc/mismatch.md
@@ -128,7 +132,7 @@ README keep it, and it adds about 4 % to the Miller capacitance.
 | schematic | all five blocks as transistors (cells/) |
 | simulation | every bench of the specification runs in `signoff run` at tt, ss_cold and ff_hot; crossings, 5 C TC and waveforms as make targets |
 | layout, extraction, DRC, LVS | the error amplifier is drawn, clean in DRC and matched in LVS, and simulated from its extraction; the core, start-up, power-down network and filter are not drawn yet |
-| model, solver, datasheet | the statistical model and its bench (forvref/model.py, forvref/model_bench.py), the optimal-separation solver (forvref/solver.py) and doc/datasheet.md with the trim procedure |
+| model, solver, datasheet | the statistical model (forvref/model.py) and its bench: the core closed by the amplifier (forvref/model_core.py, benches/model_core.sp), the amplifier alone (forvref/model_ea.py, benches/model_ea.sp), their devices' draws (forvref/model_devices.py) and the composition (forvref/model_bench.py); the optimal-separation solver (forvref/solver.py); the noise breakdown (scripts/noise_breakdown.py); and doc/datasheet.md with the trim procedure |
 
 What is not met or not built yet is listed in signoff/pending, one row each, with its reason.
 
@@ -176,6 +180,7 @@ designed, one bench can be run at one corner with
 | `make layout-plot` | doc/ea_layout.png from that GDS (scripts/plot_layout.py) |
 | `make plots` | the datasheet's plots in doc/: VREF against temperature, the wake, the loop, and the model's distributions beside the trim bench's 40 dies |
 | `make model-records` | the model's trim-code histogram and its yield against the step size, from the last model bench run at tt |
+| `make noise-breakdown` | the output noise by block and device group at the three corners, the whole circuit's beside the model's, and the amplifier's share by device role, from the last `make signoff` (scripts/noise_breakdown.py) |
 | `python3 -m forvref.solver` | the optimal step of a CAT with one to five binary pieces |
 
 scripts/core_netlist.py types out cells/forvref_core.spice, whose mirror is rows of unit devices.
@@ -184,31 +189,36 @@ scripts/core_netlist.py types out cells/forvref_core.spice, whose mirror is rows
 
 | bench | what it does | ngspice runs | core-minutes | longest run (s) |
 |---|---|---|---|---|
-| function | VREF 100 us after a supply ramp of 1 us or 100 us, at a given code | 20 | 1.2 | 5 |
-| trim | every code read 30 us after a wake at 1.8 V and 27 C, the nearest kept, then read 100 us after a supply ramp at the corner (forvref/trim_bench.py) | 120 | 46.7 | 40 |
-| codes | the eight-code table, after one wake at code 000, each code read 30 us after a wake, and the smallest step | 3 | 1.5 | 31 |
-| start | a supply ramp at code 000 and a wake at code 111, then the same sample powered up in power-down and woken at code 000, VREF read 40 us after each | 80 | 11.9 | 10 |
-| tc | box TC from -20 to 85 C in 15 C steps, each point a supply ramp read at 50 and 60 us, as ngspice sees it and with the poly body's TC put back (forvref/tc_bench.py) | 12 | 7.5 | 41 |
-| supply | supply current from a transient, after the precharge window | 1 | 0.1 | 3 |
+| function | VREF 100 us after a supply ramp of 1 us or 100 us, at a given code | 20 | 1.0 | 6 |
+| trim | every code read 30 us after a wake at 1.8 V and 27 C, the nearest kept, then read 100 us after a supply ramp at the corner (forvref/trim_bench.py) | 120 | 41.3 | 40 |
+| codes | the eight-code table, after one wake at code 000, each code read 30 us after a wake, and the smallest step | 3 | 1.1 | 21 |
+| start | a supply ramp at code 000 and a wake at code 111, then the same sample powered up in power-down and woken at code 000, VREF read 40 us after each | 80 | 18.6 | 38 |
+| tc | box TC from -20 to 85 C in 15 C steps, each point a supply ramp read at 50 and 60 us, as ngspice sees it and with the poly body's TC put back (forvref/tc_bench.py) | 12 | 5.9 | 34 |
+| supply | supply current from a transient, after the precharge window | 1 | 0.1 | 4 |
 | pd | supply current in power-down, from a transient | 1 | 0.1 | 4 |
-| wake | largest VREF error from 30 to 200 us after PD falls | 9 | 1.2 | 8 |
-| first_wake | the same after the first wake from a power-up in power-down | 9 | 0.7 | 5 |
-| short_pd | the same after PD pulses of 40 ns and 1 us given to a running part | 18 | 2.0 | 7 |
-| loop | loop gain broken at VG with a Tian probe, every gate load kept on VG, with PC off and held on | 18 | 3.8 | 14 |
-| psrr | supply rejection at 10 kHz | 3 | 0.5 | 10 |
-| noise | .noise from 10 Hz to 100 kHz, plus 4kT/R of every poly resistor through its own transfer function (forvref/noise_bench.py) | 6 | 0.9 | 11 |
-| model | the model's fit: operating points at every code over temperature, one-sigma responses of every device at the trim and corner conditions, then 10,000 dies (forvref/model_bench.py) | 62 | 8.3 | 32 |
+| wake | largest VREF error from 30 to 200 us after PD falls | 9 | 0.9 | 7 |
+| first_wake | the same after the first wake from a power-up in power-down | 9 | 1.2 | 12 |
+| short_pd | the same after PD pulses of 40 ns and 1 us given to a running part | 18 | 2.9 | 15 |
+| loop | loop gain broken at VG with a Tian probe, every gate load kept on VG, with PC off and held on | 18 | 4.6 | 50 |
+| psrr | supply rejection at 10 kHz | 3 | 0.3 | 7 |
+| noise | .noise from 10 Hz to 100 kHz, plus 4kT/R of every poly resistor through its own transfer function, with every generator's share kept for the breakdown (forvref/noise_bench.py) | 6 | 0.6 | 7 |
+| model | the model's fit from two blocks at the trim condition, the corner's own condition and eight temperatures: the core closed by the amplifier (a power-up, then operating points of every core device's one-sigma draw, the offset step, the line's ends and the noise) and the amplifier alone at the core's bias (every code, every device's draw, the input noise); then 10,000 dies, and the whole circuit's noise deck once to compare (forvref/model_bench.py) | 144 | 4.6 | 20 |
 | ea gain | the EA alone: open-loop gain at 1 Hz with the core's bias and VG load (signoff/forvref_ea.toml) | 3 | 0.0 | under 1 |
-| all | | 365 | 86.4 | 41 |
+| all | | 444 | 83.2 | 50 |
 
-The core-minutes come from the ngspice logs of the `.ci/run` at commit e8ce726
+The core-minutes come from the ngspice logs of the `.ci/run` at commit 057001a
 (`python3 scripts/core_minutes.py build/signoff/forvref/spec`): each run uses one thread and writes
 its log as it goes, so the time from the log's creation to its last change is that run's time on one
 core. The planted fault cat_weights draws the EA again and reruns the codes bench at the three
-corners, cat_scale draws it again and reruns the model bench at tt (232 s of the run between
+corners, cat_scale draws it again and reruns the model bench at tt (138 s of the run between
 them), and ea_layout takes a few seconds of Magic and netgen. The EA's DRC, extraction and LVS
-take about 20 s. That `.ci/run` took 16.8 minutes on 8 cores on a clean clone with an empty HOME,
-about 95 core-minutes in all, so a machine with two cores needs about 50 minutes.
+take about 35 s. That `.ci/run` took 13.6 minutes on 8 cores on a clean clone with an empty HOME,
+about 90 core-minutes in all, so a machine with two cores needs about 45 minutes. The same benches
+less the model's run at ff_hot took 9.2 minutes and 62.4 core-minutes in the `.ci/run` at c25dc82 an
+hour earlier; the difference lies in benches that did not change (start 8.8 against 18.6
+core-minutes), so the machine's load moves these times by that much. The model bench, which fitted
+the whole circuit at every code and temperature, took 8.3 core-minutes at two corners at e8ce726 and
+takes 4.6 at three now.
 
 The benches built on benches/harness.spice feed the pins through 1 kohm and the supply through
 10 ohm and load VREF with 5 pF, the loop bench drives its pins and supply from ideal sources with the

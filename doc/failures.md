@@ -444,9 +444,9 @@ Magic's extraction and netgen's LVS) on the GDS that layout/forvref_ea.py writes
 ## Open
 
 - **Output noise.** The noise bench reads 112.8 to 140.5 uVrms over the corners on the extracted
-  EA (`.ci/run` at e8ce726), against the 80 uVrms stretch row. On the schematic the study runs at
-  b603277 read 122.7 uVrms at tt and 137.1 uVrms at ff_hot, 116 to 130 uVrms from the devices and
-  41 to 44 uVrms from the poly resistors. The device share was not broken down further.
+  EA (`.ci/run` at 057001a, as at e8ce726), against the 80 uVrms stretch row. The breakdown by block
+  and device group is in the datasheet (section Noise): the core alone gives 84 to 90 uVrms, so the
+  row is out of reach within the specification's supply, and no attempt to meet it is made.
 - **Supply rejection at ss_cold.** 37.2 dB at 10 kHz against the 40 dB stretch row (`.ci/run` at
   e8ce726), a cost of the 5 uA second stage (see the third design above).
 
