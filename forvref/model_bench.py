@@ -123,9 +123,10 @@ def main():
 
     print(f"note: the core closed by the amplifier and the amplifier alone at {TRIM[0]:g} V, {TRIM[1]:g} C"
           + ("" if same else f" and at {vdd:g} V, {temp:g} C") + f", and over {len(CURVE_TEMPS)} temperatures; "
-          f"{len(parts.core)} core and {len(parts.ea)} amplifier devices drawn (the start-up's, the power-down "
-          f"network's and the filter's carry no DC into VREF's path and are not drawn); no transistor Monte "
-          f"Carlo run is read")
+          f"{len(fit['trim']['core']['terms'])} one-sigma terms of {len(parts.core)} core devices and "
+          f"{len(fit['trim']['ea']['terms'])} of {len(parts.ea)} amplifier devices (a resistor without DC has "
+          f"none; the start-up's, the power-down network's and the filter's devices carry no DC into VREF's "
+          f"path and are not drawn); no transistor Monte Carlo run is read")
     fitted = model.load_fit(path)
     for line in model.report(fitted):
         print(line)

@@ -226,17 +226,19 @@ trim condition (1.8 V, 27 C), at the corner's own condition and at eight tempera
   powers up in a 60 us transient and solves every operating point from that state. It gives VREF at
   code 100, G_os (VREF's change for 0.2 mV at that source, checked in size and sign against the
   source's 10 Hz transfer), the line (each end from its own power-up), e_core (VREF's response to
-  the one-sigma draw of each of the core's 82 devices: threshold, body resistance, pnp IS and BF,
-  with the kit's own sigma for each size), and the core's own noise density at VREF: every
-  generator of ngspice's .noise except the EA's, with each poly resistor's 4kT/R added as the noise
-  bench adds it. G_os(f) over frequency is that run's transfer from the series source to VREF.
+  the one-sigma draw of each of the core's devices that carry DC, 80 of its 82: threshold, body
+  resistance, pnp IS and BF, with the kit's own sigma for each size), and the core's own noise
+  density at VREF: every generator of ngspice's .noise except the EA's, with each poly resistor's
+  4kT/R added as the noise bench adds it. G_os(f) over frequency is that run's transfer from the
+  series source to VREF.
 - **The EA alone** (forvref/model_ea.py, benches/model_ea.sp), biased as the core found it at the same
   condition: IB from the core's bias copy, INP at VB, and its output loaded by VG's capacitance
   (every gate on VG at the operating point, 10.0 pF at tt) and held at VG's voltage by a slow servo
   on INN. It gives the offset at every code (so V_cat and the CAT's step per bit), V_os (the
-  offset's response to each of its 97 devices' one-sigma draws, the adjustment units at code 111
-  where each is selected) and S_EA, the input-referred noise. Its offset at code 100 must equal the
-  core's own VA - VB to 5 uV, since both are the EA at balance at the same point.
+  offset's response to the one-sigma draw of each of its devices but the nulling resistor, which
+  carries no DC, 96 of 97; the adjustment units at code 111 where each is selected) and S_EA, the
+  input-referred noise. Its offset at code 100 must equal the core's own VA - VB to 5 uV, since both
+  are the EA at balance at the same point.
 
 The start-up's, power-down network's and filter's devices carry no DC into VREF's path and are not
 drawn. VREF0 is VREF at code 000 with every draw at zero. Then 10,000 dies with a fixed seed are
