@@ -58,6 +58,16 @@ def read(name):
     return [f"let {name} = v(vref)", f"print {name}"]
 
 
+def read_raw(path, missing):
+    """The vectors of an ascii raw file; `missing` opens the error when the file is not there."""
+    try:
+        return rawfile.read(path.read_text(), path.name)
+    except OSError as error:
+        raise BenchError(f"{missing}: {error.strerror} ({path.name})") from None
+    except rawfile.RawError as error:
+        raise BenchError(str(error)) from None
+
+
 def start(header, netlist, folder, tag, vdd, temp):
     """The node voltages at the end of a power-up: a 60 us transient from all nodes at 0 V, the
     supply ramped over 10 us. ngspice's own transient operating point (optran) left the core with
@@ -65,12 +75,7 @@ def start(header, netlist, folder, tag, vdd, temp):
     run(deck(header, netlist, vdd, temp, [START, "set filetype=ascii", f"write start_{tag}.raw"]),
         folder, f"start_{tag}")
     path = pathlib.Path(folder, f"start_{tag}.raw")
-    try:
-        vectors = rawfile.read(path.read_text(), path.name)
-    except OSError as error:
-        raise BenchError(f"no power-up at {vdd} V, {temp} C: {error.strerror} ({path.name})") from None
-    except rawfile.RawError as error:
-        raise BenchError(str(error)) from None
+    vectors = read_raw(path, f"no power-up at {vdd} V, {temp} C")
     nodes = {name[2:-1]: values[-1] for name, values in vectors.items()
              if name.startswith("v(") and name.endswith(")")}
     vref = nodes.get("vref")
@@ -223,12 +228,7 @@ def core_noise(path, g_os, where):
 
     The amplifier's generators are left out: the model adds them from the amplifier's own bench.
     """
-    try:
-        vectors = rawfile.read(path.read_text(), path.name)
-    except OSError as error:
-        raise BenchError(f"no noise spectrum {path.name}: {error.strerror}") from None
-    except rawfile.RawError as error:
-        raise BenchError(str(error)) from None
+    vectors = read_raw(path, "no noise spectrum")
     for name in ("frequency", "onoise_spectrum", "inoise_spectrum"):
         if name not in vectors:
             raise BenchError(f"no {name} in {path.name}")
