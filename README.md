@@ -220,6 +220,15 @@ core-minutes), so the machine's load moves these times by that much. The model b
 the whole circuit at every code and temperature, took 8.3 core-minutes at two corners at e8ce726 and
 takes 4.6 at three now.
 
+The `.ci/run` at 2eca1a3, whose decks and benches are those of 057001a, took 31.6 minutes on a clean
+clone with an empty HOME on a later machine with 8 cores, past the 25 minutes: 219.3 core-minutes of
+benches (trim 133.1, start 29.5, tc 17.6, loop 10.2, model 8.1, the rest under 6 each), each bench
+1.6 to 3.8 times its figure in the table. Nothing in the benches changed, and on that machine the
+wake bench at tt, run alone with `signoff sim`, took about 21 s of CPU a run where the table's
+longest took 7, so the machine ran the same work about three times slower. At that speed a machine
+with two cores would need about 110 minutes for the benches alone, so the cut in run time is carried
+into the work on the drawn core.
+
 The benches built on benches/harness.spice feed the pins through 1 kohm and the supply through
 10 ohm and load VREF with 5 pF, the loop bench drives its pins and supply from ideal sources with the
 same 5 pF on VREF, and the ea gain bench runs the EA alone from an ideal supply with its pins through
