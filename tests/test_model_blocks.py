@@ -2,7 +2,6 @@
 checks against each other, the raw files and the noise groups, from short synthetic logs."""
 
 import math
-import pathlib
 import types
 
 import pytest
@@ -12,8 +11,47 @@ from forvref.bench import BenchError
 from forvref.model_devices import head_share, printed
 from forvref.noise_groups import NoiseNameError, devices, group_of, powers
 
-CASES = pathlib.Path(__file__).parent / "cases"
-NOISE_RAW = CASES / "model_core_noise.raw"
+# (generator, density in V/sqrt(Hz)): each device's total first, then its parts
+CORE_NOISE_TERMS = [
+    ("onoise.m.xea.x1.msky130_fd_pr__nfet_01v8_lvt", 5e-8),
+    ("onoise.m.xea.x1.msky130_fd_pr__nfet_01v8_lvt.1overf", 3e-8),
+    ("onoise.m.xea.x1.msky130_fd_pr__nfet_01v8_lvt.id", 4e-8),
+    ("onoise.m.xcore.xma1t.msky130_fd_pr__pfet_01v8_lvt", 6e-8),
+    ("onoise.m.xcore.xma1t.msky130_fd_pr__pfet_01v8_lvt.1overf", 6e-8),
+    ("onoise_q.xcore.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40", 13e-8),
+    ("onoise_q.xcore.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40_1overf", 12e-8),
+    ("onoise_q.xcore.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40_ib", 4e-8),
+    ("onoise_q.xcore.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40_ic", 3e-8),
+    ("onoise_r.xcore.rnoise_xr0", 4e-8),
+    ("onoise_r.xcore.rnoise_xr0_thermal", 4e-8),
+]
+TRANSFER = {10.0: 5.6, 1e3: 5.6, 1e5: 3.0}
+
+
+def core_noise_raw():
+    """An ascii raw file of the core's bench at three frequencies: the amplifier 50 nV, MP_A's unit
+    60 nV, a pnp 130 nV (flicker 120, shot 40 and 30) and R0 40 nV, the transfer 5.6, 5.6 and 3.0."""
+    devices_ = [density for name, density in CORE_NOISE_TERMS
+                if not any(name != other and name.startswith(other) for other, _ in CORE_NOISE_TERMS)]
+    total = math.sqrt(sum(density ** 2 for density in devices_))
+    names = ["inoise_spectrum"] + [name for name, _ in CORE_NOISE_TERMS] + ["onoise_spectrum"]
+    lines = ["Title: synthetic noise of the core's bench, for tests", "Date: none",
+             "Plotname: Noise Spectral Density Curves", "Flags: real", f"No. Variables: {len(names) + 1}",
+             f"No. Points: {len(TRANSFER)}", "Variables:", f"\t0\tfrequency\tfrequency grid={len(TRANSFER)}"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names, 1)]
+    lines.append("Values:")
+    for point, (hz, transfer) in enumerate(TRANSFER.items()):
+        values = [total / transfer] + [density for _, density in CORE_NOISE_TERMS] + [total]
+        lines.append(f" {point}\t{hz:.12e}")
+        lines += [f"\t{value:.12e}" for value in values]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture
+def noise_raw(tmp_path):
+    path = tmp_path / "noise.raw"
+    path.write_text(core_noise_raw())
+    return path
 
 
 def device(label, kind="mos", cell="forvref_core", bit=None, sigma=0.001, head_sigma=0.0):
@@ -83,8 +121,8 @@ def test_core_garbled_log_fails(log, message):
         model_core.core_terms(printed(log), terms_of(device("xcore.xma1t")), {}, "fit.log")
 
 
-def test_core_noise_leaves_the_amplifier_out():
-    noise = model_core.core_noise(NOISE_RAW, -5.6, "fit.log")
+def test_core_noise_leaves_the_amplifier_out(noise_raw):
+    noise = model_core.core_noise(noise_raw, -5.6, "fit.log")
     assert noise["hz"] == [10.0, 1000.0, 100000.0]
     assert noise["g_os"] == pytest.approx([5.6, 5.6, 3.0])
     # the pnp's 130 nV, MP_A's 60 nV and R0's 40 nV, without the amplifier's 50 nV
@@ -104,14 +142,14 @@ def test_core_noise_leaves_the_amplifier_out():
 ])
 def test_core_noise_garbled_fails(tmp_path, edit, message):
     path = tmp_path / "noise.raw"
-    path.write_text(edit(NOISE_RAW.read_text()))
+    path.write_text(edit(core_noise_raw()))
     with pytest.raises(BenchError, match=message):
         model_core.core_noise(path, -5.6, "fit.log")
 
 
-def test_core_noise_transfer_must_match_g_os():
+def test_core_noise_transfer_must_match_g_os(noise_raw):
     with pytest.raises(BenchError, match="noise transfer at 10 Hz is 5.6000 against"):
-        model_core.core_noise(NOISE_RAW, -4.0, "fit.log")
+        model_core.core_noise(noise_raw, -4.0, "fit.log")
 
 
 # the amplifier alone
@@ -177,7 +215,7 @@ def test_noise_parts_need_one_frequency_grid():
 # raw files and noise groups
 
 def test_raw_file_of_another_kind_fails():
-    text = NOISE_RAW.read_text().replace("Flags: real", "Flags: complex")
+    text = core_noise_raw().replace("Flags: real", "Flags: complex")
     with pytest.raises(rawfile.RawError, match="not a real plot"):
         rawfile.read(text)
 
