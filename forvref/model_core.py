@@ -10,7 +10,8 @@ import pathlib
 
 from forvref import rawfile
 from forvref.bench import BenchError, compose, run
-from forvref.model_devices import nominal_lines, perturbations, printed, read_nominal, head_share
+from forvref.model_devices import (OPTIONS, NOISE_SWEEP, head_share, nominal_lines, perturbations, printed,
+                                   read_nominal, with_control)
 from forvref.noise_groups import devices as noisy_devices, powers, NoiseNameError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -22,11 +23,8 @@ VG_LOADS = (("forvref_core", "xcore"), ("forvref_start", "xstart"))
 # the start-up has released and VREF has settled to microvolts by then. Its last point is the
 # guess (nodesets) from which every operating point of the fit is solved.
 START = "tran 0.1u 60u 59.9u 0.5u uic"
-# tight enough that a one-sigma step of the largest device is read to 0.1 %
-OPTIONS = ".option reltol=1e-6 vntol=1e-10 abstol=1e-15"
 OFFSET_STEP = 0.2e-3
 LINE_VDD = (1.5, 1.98)
-NOISE_SWEEP = "dec 10 10 100k"
 # a one-sigma draw moves VREF by a few mV at most; more means the point left the working one
 RESPONSE_MV = 5.0
 # the poly body's TC moves VREF by a few mV at the ends of the range
@@ -45,13 +43,8 @@ class Point:
 
 def deck(header, netlist, vdd, temp, control, nodes=None):
     """The template with a control block; with nodes, as nodesets at the tolerances of the fit."""
-    text = compose(TEMPLATE, ROOT, header, netlist, {"vdd": vdd}, temp)
-    body = text[:text.rstrip().rfind(".end")]
-    lines = []
-    if nodes:
-        lines += [OPTIONS] + [f".nodeset v({node})={value:.12g}" for node, value in nodes.items()]
-    lines += [".control", "set num_threads=1", "set numdgt=12"] + control + [".endc", ".end"]
-    return body + "\n".join(lines) + "\n"
+    lines = ([OPTIONS] + [f".nodeset v({node})={value:.12g}" for node, value in nodes.items()]) if nodes else []
+    return with_control(compose(TEMPLATE, ROOT, header, netlist, {"vdd": vdd}, temp), lines, control)
 
 
 def read(name):

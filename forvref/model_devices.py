@@ -10,6 +10,10 @@ NODE = re.compile(r"^(\S+) = (\S+)$")
 SHOWMOD = re.compile(r"^\s+(\w+)\s+(\S+)\s*$")
 # a resistor with less current than this carries no DC (the precharge delay, the nulling resistor)
 DC_AMPS = 1e-9
+# tight enough that a one-sigma step of the largest device is read to 0.1 %
+OPTIONS = ".option reltol=1e-6 vntol=1e-10 abstol=1e-15"
+# both blocks' noise on one frequency grid, so that the model composes them point by point
+NOISE_SWEEP = "dec 10 10 100k"
 
 
 class Device:
@@ -54,6 +58,13 @@ def block_devices(netlist_text, cell, block, instance, kit):
         raise BenchError(f"the netlist has no subcircuit {cell}")
     return [Device(block, cell, name, nodes, model_name, params, kit, instance)
             for name, nodes, model_name, params in cells[cell][1] if "cap_mim" not in model_name.lower()]
+
+
+def with_control(text, lines, control):
+    """A composed deck whose .end gives way to these lines and a control block on one thread."""
+    body = text[:text.rstrip().rfind(".end")]
+    return body + "\n".join(lines + [".control", "set num_threads=1", "set numdgt=12"] + control
+                            + [".endc", ".end"]) + "\n"
 
 
 def printed(log):

@@ -9,15 +9,14 @@ Offsets are v(inn) - v(inp) at balance, in mV: a source in series with INP.
 import pathlib
 
 from forvref.bench import BenchError, compose, run
-from forvref.model_devices import nominal_lines, perturbations, printed, read_nominal
+from forvref.model_devices import (OPTIONS, NOISE_SWEEP, nominal_lines, perturbations, printed, read_nominal,
+                                   with_control)
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches/model_ea.sp"
 CELL, BLOCK, INSTANCE = "forvref_ea", "xea", "xdut"
 CODES = 8
 ALL_UNITS = 7
-OPTIONS = ".option reltol=1e-6 vntol=1e-10 abstol=1e-15"
-NOISE_SWEEP = "dec 10 10 100k"
 # the servo holds OUT within this of VG's working voltage, or the amplifier left its working point
 OUT_V = 0.05
 # an offset beyond this is not a working amplifier
@@ -26,10 +25,7 @@ OFFSET_MV = 20.0
 
 def deck(header, netlist, vdd, temp, bias, control):
     params = {"vdd": vdd, **{name: f"{value:.12g}" for name, value in bias.items()}}
-    text = compose(TEMPLATE, ROOT, header, netlist, params, temp)
-    body = text[:text.rstrip().rfind(".end")]
-    lines = [OPTIONS, ".control", "set num_threads=1", "set numdgt=12"] + control + [".endc", ".end"]
-    return body + "\n".join(lines) + "\n"
+    return with_control(compose(TEMPLATE, ROOT, header, netlist, params, temp), [OPTIONS], control)
 
 
 def code_lines(code, vdd):
