@@ -36,18 +36,21 @@ class Device:
         self.total = None
         self.generators = {}
 
-    @property
-    def block(self):
+    def _inside_bench(self):
+        """The path's parts below the bench's own instances."""
         parts = self.path.split(".")
         while parts[:1] and parts[0] in BENCH_PATH:
             parts = parts[1:]
+        return parts
+
+    @property
+    def block(self):
+        parts = self._inside_bench()
         return parts[0] if len(parts) > 1 else ""
 
     @property
     def instance(self):
-        parts = self.path.split(".")
-        while parts[:1] and parts[0] in BENCH_PATH:
-            parts = parts[1:]
+        parts = self._inside_bench()
         return parts[1] if len(parts) > 1 else parts[0]
 
 
