@@ -31,7 +31,6 @@ WITHIN_MV = 9.0
 BITS = 3
 TC_CODES = (0, 3, 4, 7)
 CENTRE_CODE = 4
-EA_BLOCK = "forvref_ea"
 NOISE_BAND_HZ = (10.0, 100e3)
 
 

@@ -5,7 +5,7 @@ import pathlib
 
 import pytest
 
-from forvref import model
+from forvref import model, model_ea
 from forvref.model import ModelError, load_fit
 from forvref.solver import compensated_sigma
 
@@ -30,7 +30,7 @@ def with_terms(data, core_terms, ea_terms=()):
 
 
 def term(block, mv, sigma=0.002, bit=None, device=None, draw="vt"):
-    size = "input_mv" if block == model.EA_BLOCK else "mv"
+    size = "input_mv" if block == model_ea.CELL else "mv"
     return {"device": device or f"{block}.x{abs(hash((block, mv))) % 1000}", "block": block, "draw": draw,
             "bit": bit, "sigma": sigma, size: mv}
 
