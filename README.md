@@ -189,45 +189,42 @@ scripts/core_netlist.py types out cells/forvref_core.spice, whose mirror is rows
 
 | bench | what it does | ngspice runs | core-minutes | longest run (s) |
 |---|---|---|---|---|
-| function | VREF 100 us after a supply ramp of 1 us or 100 us, at a given code | 20 | 1.0 | 6 |
-| trim | every code read 30 us after a wake at 1.8 V and 27 C, the nearest kept, then read 100 us after a supply ramp at the corner (forvref/trim_bench.py) | 120 | 41.3 | 40 |
-| codes | the eight-code table, after one wake at code 000, each code read 30 us after a wake, and the smallest step | 3 | 1.1 | 21 |
-| start | a supply ramp at code 000 and a wake at code 111, then the same sample powered up in power-down and woken at code 000, VREF read 40 us after each | 80 | 18.6 | 38 |
-| tc | box TC from -20 to 85 C in 15 C steps, each point a supply ramp read at 50 and 60 us, as ngspice sees it and with the poly body's TC put back (forvref/tc_bench.py) | 12 | 5.9 | 34 |
-| supply | supply current from a transient, after the precharge window | 1 | 0.1 | 4 |
-| pd | supply current in power-down, from a transient | 1 | 0.1 | 4 |
-| wake | largest VREF error from 30 to 200 us after PD falls | 9 | 0.9 | 7 |
-| first_wake | the same after the first wake from a power-up in power-down | 9 | 1.2 | 12 |
-| short_pd | the same after PD pulses of 40 ns and 1 us given to a running part | 18 | 2.9 | 15 |
-| loop | loop gain broken at VG with a Tian probe, every gate load kept on VG, with PC off and held on | 18 | 4.6 | 50 |
-| psrr | supply rejection at 10 kHz | 3 | 0.3 | 7 |
-| noise | .noise from 10 Hz to 100 kHz, plus 4kT/R of every poly resistor through its own transfer function, with every generator's share kept for the breakdown (forvref/noise_bench.py) | 6 | 0.6 | 7 |
-| model | the model's fit from two blocks at the trim condition, the corner's own condition and eight temperatures: the core closed by the amplifier (a power-up, then operating points of every core device's one-sigma draw, the offset step, the line's ends and the noise) and the amplifier alone at the core's bias (every code, every device's draw, the input noise); then 10,000 dies, and the whole circuit's noise deck once to compare (forvref/model_bench.py) | 144 | 4.6 | 20 |
+| function | VREF 100 us after a supply ramp of 1 us or 100 us, at a given code | 20 | 4.8 | 24 |
+| trim | every code read 30 us after a wake at 1.8 V and 27 C, the nearest kept, then read 100 us after a supply ramp at the corner (forvref/trim_bench.py) | 120 | 154.2 | 148 |
+| codes | the eight-code table, after one wake at code 000, each code read 30 us after a wake, and the smallest step | 3 | 6.0 | 123 |
+| start | a supply ramp at code 000 and a wake at code 111, then the same sample powered up in power-down and woken at code 000, VREF read 40 us after each | 80 | 47.0 | 50 |
+| tc | box TC from -20 to 85 C in 15 C steps, each point a supply ramp read at 50 and 60 us, as ngspice sees it and with the poly body's TC put back (forvref/tc_bench.py) | 12 | 25.3 | 145 |
+| supply | supply current from a transient, after the precharge window | 1 | 0.2 | 12 |
+| pd | supply current in power-down, from a transient | 1 | 0.2 | 15 |
+| wake | largest VREF error from 30 to 200 us after PD falls | 9 | 4.8 | 36 |
+| first_wake | the same after the first wake from a power-up in power-down | 9 | 2.7 | 21 |
+| short_pd | the same after PD pulses of 40 ns and 1 us given to a running part | 18 | 7.6 | 31 |
+| loop | loop gain broken at VG with a Tian probe, every gate load kept on VG, with PC off and held on | 18 | 16.4 | 58 |
+| psrr | supply rejection at 10 kHz | 3 | 1.9 | 40 |
+| noise | .noise from 10 Hz to 100 kHz, plus 4kT/R of every poly resistor through its own transfer function, with every generator's share kept for the breakdown (forvref/noise_bench.py) | 6 | 3.3 | 35 |
+| model | the model's fit from two blocks at the trim condition, the corner's own condition and eight temperatures: the core closed by the amplifier (a power-up, then operating points of every core device's one-sigma draw, the offset step, the line's ends and the noise) and the amplifier alone at the core's bias (every code, every device's draw, the input noise); then 10,000 dies, and the whole circuit's noise deck once to compare (forvref/model_bench.py) | 144 | 12.1 | 49 |
 | ea gain | the EA alone: open-loop gain at 1 Hz with the core's bias and VG load (signoff/forvref_ea.toml) | 3 | 0.0 | under 1 |
-| all | | 444 | 83.2 | 50 |
+| all | | 444 | 286.4 | 148 |
 
-The core-minutes come from the ngspice logs of the `.ci/run` at commit 057001a
-(`python3 scripts/core_minutes.py build/signoff/forvref/spec`): each run uses one thread and writes
-its log as it goes, so the time from the log's creation to its last change is that run's time on one
-core. The planted fault cat_weights draws the EA again and reruns the codes bench at the three
-corners, cat_scale draws it again and reruns the model bench at tt (138 s of the run between
-them), and ea_layout takes a few seconds of Magic and netgen. The EA's DRC, extraction and LVS
-take about 35 s. That `.ci/run` took 13.6 minutes on 8 cores on a clean clone with an empty HOME,
-about 90 core-minutes in all, so a machine with two cores needs about 45 minutes. The same benches
-less the model's run at ff_hot took 9.2 minutes and 62.4 core-minutes in the `.ci/run` at c25dc82 an
-hour earlier; the difference lies in benches that did not change (start 8.8 against 18.6
-core-minutes), so the machine's load moves these times by that much. The model bench, which fitted
-the whole circuit at every code and temperature, took 8.3 core-minutes at two corners at e8ce726 and
-takes 4.6 at three now.
+The core-minutes come from the ngspice logs of the `.ci/run` at commit 7bffee7 (`python3
+scripts/core_minutes.py build/signoff/forvref/spec`): each run uses one thread and writes its log as
+it goes, so the time from the log's creation to its last change is that run's time on one core. The
+planted fault cat_weights draws the EA again and reruns the codes bench at the three corners,
+cat_scale draws it again and reruns the model bench at tt, and ea_layout takes a few seconds of
+Magic and netgen; the EA's DRC, extraction and LVS take about 35 s.
 
-The `.ci/run` at 2eca1a3, whose decks and benches are those of 057001a, took 31.6 minutes on a clean
-clone with an empty HOME on a later machine with 8 cores, past the 25 minutes: 219.3 core-minutes of
-benches (trim 133.1, start 29.5, tc 17.6, loop 10.2, model 8.1, the rest under 6 each), each bench
-1.6 to 3.8 times its figure in the table. Nothing in the benches changed, and on that machine the
-wake bench at tt, run alone with `signoff sim`, took about 21 s of CPU a run where the table's
-longest took 7, so the machine ran the same work about three times slower. At that speed a machine
-with two cores would need about 110 minutes for the benches alone, so the cut in run time is carried
-into the work on the drawn core.
+That `.ci/run` took 41.5 minutes on 8 cores on a clean clone with an empty HOME, past the 25
+minutes, and 286.4 core-minutes of benches: a machine with two cores would need about 145 minutes
+for the benches alone, past the 120 at which CI stops. The machine, not the benches, made it so. The
+benches and decks are those of the `.ci/run` at 057001a, whose every figure the 7bffee7 run repeats,
+and that run took 13.6 minutes and 83.2 core-minutes (trim 41.3, start 18.6, tc 5.9, loop 4.6, model
+4.6, the rest 8.2; longest run 50 s). The run at 2eca1a3, also with the same benches, took 31.6
+minutes and 219.3 core-minutes on the same later machine earlier that day, and on it a Python loop
+of 20 million steps took 6 to 8 s. The same benches less the model's run at ff_hot took 9.2 minutes
+and 62.4 core-minutes in the `.ci/run` at c25dc82; so the machine moves these times by a factor of
+three or more. The cut in run time that a slower machine needs is carried into the work on the drawn
+core. The model bench, which fitted the whole circuit at every code and temperature, took 8.3
+core-minutes at two corners at e8ce726 and 4.6 at three at 057001a.
 
 The benches built on benches/harness.spice feed the pins through 1 kohm and the supply through
 10 ohm and load VREF with 5 pF, the loop bench drives its pins and supply from ideal sources with the
