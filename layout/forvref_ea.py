@@ -46,7 +46,8 @@ STRIP = 1.4
 # CAT pair: main fingers A (INN) and B (INP) in ABBA rows, mirrored between the
 # two rows, with the trim units in the middle row. The 1, 2 and 4 units sit
 # symmetric about the centre slot, which holds the 1 unit. The fixed INP units
-# and the half unit fill the other slots, the odd one against an end dummy.
+# and the half unit fill the other slots in mirrored pairs. The third fixed unit
+# has no partner, so it is drawn as two fingers of half its width.
 MAIN_FINGERS = 12
 A = f"xinn/{MAIN_FINGERS}"
 B = f"xinp/{MAIN_FINGERS}"
@@ -64,8 +65,8 @@ GROUPS = {
         "well": "p",
         "rows": [
             [f"D:{A}"] + [B, A, A, B] * 3 + [f"D:{A}"],
-            ["D:xunit0", "xinp_half1", "xunit2a", "xinp_unit3", "xunit1a", "xunit2b", "xinp_unit1",
-             "xunit0", "xinp_unit2", "xunit2c", "xunit1b", "D:xunit0", "xunit2d", "xinp_half2",
+            ["D:xunit0", "xinp_half1", "xunit2a", "xinp_unit3/2", "xunit1a", "xunit2b", "xinp_unit1",
+             "xunit0", "xinp_unit2", "xunit2c", "xunit1b", "xinp_unit3/2", "xunit2d", "xinp_half2",
              "D:xunit0"],
             [f"D:{A}"] + [A, B, B, A] * 3 + [f"D:{A}"],
         ],
