@@ -17,9 +17,14 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# the drawn error amplifier; its GDS stays under build/
+# the drawn blocks; GDS and extractions stay under build/
+# The core's R1 segments come out of Magic as one instance each, so every simulation
+# takes the core from a copy in which each series string is one instance again.
 layout:
 	$(PYTHON) layout/forvref_ea.py
+	$(PYTHON) layout/forvref_core.py
+	signoff extract -D extracted= signoff/forvref_core.toml forvref_core --to build/magic
+	$(PYTHON) scripts/join_resistors.py build/magic/forvref_core.spice build/joined/forvref_core.spice
 
 layout-plot: layout
 	$(PYTHON) scripts/plot_layout.py build/gds/forvref_ea.gds --out doc/ea_layout.png
