@@ -23,7 +23,7 @@ def environment(*names):
     return values
 
 
-def compose(template, root, header, netlist, params=None, temp=None):
+def compose(template, root, header, netlist, params=None, temp=None, options=None):
     """Return a deck made from a bench template with the kit header and the cells."""
     lines = pathlib.Path(template).read_text().splitlines()
     if not lines or lines[-1].strip().lower() != ".end":
@@ -35,6 +35,8 @@ def compose(template, root, header, netlist, params=None, temp=None):
             line = f".include {pathlib.Path(root, match.group(1)).resolve()}"
         body.append(line)
     deck = [lines[0], f".include {header}", f".include {netlist}"]
+    if options:
+        deck.append(f".option {options}")
     control = next((i for i, line in enumerate(body) if line.strip().lower() == ".control"), len(body))
     overrides = [f".param {name}={value}" for name, value in (params or {}).items()]
     if temp is not None:

@@ -22,7 +22,8 @@ def bench(monkeypatch, capsys, codes_log, corner_log=None, corner_vdd="1.8", cor
         monkeypatch.setenv(name, value)
     decks = {}
 
-    def compose(template, root, header, netlist, params=None, temp=None):
+    def compose(template, root, header, netlist, params=None, temp=None, options=None):
+        assert options == trim_bench.OPTIONS
         decks[pathlib.Path(template).name] = params
         return pathlib.Path(template).name
 
