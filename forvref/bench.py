@@ -7,6 +7,11 @@ import subprocess
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
+# The trim and TC benches read VREF 30 us or more after each wake or ramp, long after
+# the kicks that need the project's reltol of 1e-4. At 1e-3 they run twice as fast,
+# keep every trim code and move no reading by more than 0.08 mV (Design failures,
+# section Run time).
+READING_OPTIONS = "reltol=1e-3"
 
 
 class BenchError(RuntimeError):

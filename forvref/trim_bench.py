@@ -3,7 +3,7 @@
 import pathlib
 import sys
 
-from forvref.bench import BenchError, compose, environment, figures, run
+from forvref.bench import READING_OPTIONS, BenchError, compose, environment, figures, run
 from forvref.trim import CODES, TARGET_MV, choose_code
 from forvref.trim_table import table
 
@@ -12,10 +12,6 @@ TRIM_VDD = 1.8
 TRIM_TEMP = 27.0
 WITHIN_MV = 9.0
 UNTRIMMED_CODE = 0b100
-# The readings come 30 us after each wake, long after the kicks that need the project's
-# reltol of 1e-4. At 1e-3 the bench runs twice as fast, keeps every sample's code and
-# moves no reading by more than 0.08 mV (Design failures, section Run time).
-OPTIONS = "reltol=1e-3"
 
 
 def positive(name, value):
@@ -51,7 +47,7 @@ def main():
     corner_vdd, corner_temp = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"])
 
     # all codes at the trim condition
-    deck = compose(ROOT / "benches/codes.sp", ROOT, header, netlist, {"vdd": TRIM_VDD}, TRIM_TEMP, OPTIONS)
+    deck = compose(ROOT / "benches/codes.sp", ROOT, header, netlist, {"vdd": TRIM_VDD}, TRIM_TEMP, READING_OPTIONS)
     readings = code_readings(run(deck, folder, "trim_codes"))
     code = choose_code(readings)
 
@@ -62,7 +58,7 @@ def main():
         corner = readings[code]
     else:
         deck = compose(ROOT / "benches/function.sp", ROOT, header, netlist, {"vdd": corner_vdd, "code": code},
-                       corner_temp, OPTIONS)
+                       corner_temp, READING_OPTIONS)
         corner = corner_reading(run(deck, folder, "trim_corner"))
 
     found = trim_figures(readings, corner)
