@@ -10,6 +10,8 @@ import re
 import sys
 
 MODEL = "res_xhigh_po"
+# the kit's fixed-width subcircuits, each of which calls the scalable model at its own w
+FIXED_WIDTH = re.compile(r"(sky130_fd_pr__res_xhigh_po)_(\d+)p(\d+)")
 SCALE = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
          "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa]?)", re.IGNORECASE)
@@ -174,16 +176,31 @@ def joined(chain, nets, netlist):
     return first, " ".join(words) + "\n", lengths
 
 
+def scalable(netlist):
+    """Write each fixed-width instance as the scalable model with its w, as the schematic has it."""
+    replace = {}
+    for device in netlist.devices:
+        match = FIXED_WIDTH.fullmatch(device.model)
+        if not match or "w" in device.params:
+            continue
+        device.model = match[1]
+        device.params = {"w": f"{match[2]}.{match[3]}", **device.params}
+        words = [device.name, *device.nets, device.model] + [f"{k}={v}" for k, v in device.params.items()]
+        replace[device.card] = " ".join(words) + "\n"
+    return replace
+
+
 # joining
 
 def join(text):
     netlist = parse(text)
+    replace = scalable(netlist)
+    widened = len(replace)
     found = strings(netlist)
-    if not found:
+    if not found and not widened:
         return text, f"join_resistors: {netlist.name}, no {MODEL} string to join, copied unchanged"
 
     # one instance per string, at its first segment's place
-    replace = {}
     shares = {}
     for chain, nets in found:
         first, line, lengths = joined(chain, nets, netlist)
@@ -236,9 +253,13 @@ def join(text):
     summary = (f"join_resistors: {netlist.name}, {segments} {MODEL} segments into {instances}, "
                f"{moved_farads * 1e15:.1f} fF moved, ")
     if dropped:
-        return out, summary + (f"{dropped * 1e15:.3g} fF dropped inside closed strings, total capacitance "
-                               f"{total_in * 1e15:.1f} fF in and {total_out * 1e15:.1f} fF out")
-    return out, summary + f"total capacitance kept ({total_out * 1e15:.1f} fF)"
+        summary += (f"{dropped * 1e15:.3g} fF dropped inside closed strings, total capacitance "
+                    f"{total_in * 1e15:.1f} fF in and {total_out * 1e15:.1f} fF out")
+    else:
+        summary += f"total capacitance kept ({total_out * 1e15:.1f} fF)"
+    if widened:
+        summary += f", {widened} fixed-width {MODEL} written as the scalable model"
+    return out, summary
 
 
 def main():

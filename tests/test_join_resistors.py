@@ -149,3 +149,10 @@ def test_split_resistor_of_the_drawn_amplifier(tmp_path):
     assert total(after) == pytest.approx(total(before) + 6)
     assert caps(after)[frozenset((top, "VSS"))] == pytest.approx(caps(before).get(frozenset((top, "VSS")), 0) + 3)
     assert "3 res_xhigh_po segments into 1 instance, 6.0 fF moved, total capacitance kept" in summary
+
+
+def test_fixed_width_resistor_is_written_as_the_scalable_model():
+    text, summary, netlist = joined("join_fixed_width.spice")
+    assert "X0 OUT IN VSS sky130_fd_pr__res_xhigh_po w=0.35 l=499.79\n" in text
+    assert "1 fixed-width res_xhigh_po written as the scalable model" in summary
+    assert total(netlist) == pytest.approx(1.2)
