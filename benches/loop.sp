@@ -46,10 +46,6 @@ rpcb_hold pcbcore 0 {1 + (1-pc)*1e12}
 vprobe vg vgdrive dc 0 ac 0
 iprobe 0 vg dc 0 ac 0
 
-* With KLU, optran stayed stuck at ss_cold for over 15 minutes, so the decks that
-* find their operating point by optran keep the Sparse solver.
-.option sparse
-
 .control
 set num_threads=1
 * Each operating point comes from a transient with the supplies ramped, as on

@@ -16,10 +16,6 @@ xbench pdctl t0ctl t1ctl t2ctl vdd vref forvref_harness supply={vdd} start={vdd}
 * near the working point.
 .nodeset v(xbench.xdut.xcore.e2)=0.7 v(xbench.xdut.vb)=0.75 v(xbench.xdut.va)=0.75
 
-* With KLU, optran stayed stuck at ss_cold for over 15 minutes, so the decks that
-* find their operating point by optran keep the Sparse solver.
-.option sparse
-
 .control
 set num_threads=1
 * Each operating point comes from a transient with the supplies ramped, as on

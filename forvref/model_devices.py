@@ -10,9 +10,8 @@ NODE = re.compile(r"^(\S+) = (\S+)$")
 SHOWMOD = re.compile(r"^\s+(\w+)\s+(\S+)\s*$")
 # a resistor with less current than this carries no DC (the precharge delay, the nulling resistor)
 DC_AMPS = 1e-9
-# tight enough that a one-sigma step of the largest device is read to 0.1 %; Sparse,
-# because with KLU ngspice writes the noise plots as complex
-OPTIONS = ".option reltol=1e-6 vntol=1e-10 abstol=1e-15 sparse"
+# tight enough that a one-sigma step of the largest device is read to 0.1 %
+OPTIONS = ".option reltol=1e-6 vntol=1e-10 abstol=1e-15"
 # both blocks' noise on one frequency grid, so that the model composes them point by point
 NOISE_SWEEP = "dec 10 10 100k"
 

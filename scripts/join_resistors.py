@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Join the res_xhigh_po segments of Magic's flat extracted netlist into one instance per series string."""
+"""Join the res_xhigh_po segments of Magic's flat extracted netlist into one instance per series string,
+and drop the dummies."""
 
 import argparse
 import collections
@@ -190,14 +191,29 @@ def scalable(netlist):
     return replace
 
 
+def dummies(netlist):
+    """Drop each device whose every terminal sits on one net.
+
+    Such a device carries no current, and its own capacitances run from that net to itself,
+    but every one is a full model evaluation at each step, and the core's 50 made its
+    benches a fifth slower. Magic's capacitors are kept.
+    """
+    shorted = [device for device in netlist.devices if len(device.nets) > 1 and len(set(device.nets)) == 1]
+    netlist.devices = [device for device in netlist.devices if device not in shorted]
+    return {device.card: "" for device in shorted}
+
+
 # joining
 
 def join(text):
     netlist = parse(text)
-    replace = scalable(netlist)
-    widened = len(replace)
+    replace = dummies(netlist)
+    dropped_dummies = len(replace)
+    fixed_width = scalable(netlist)
+    replace.update(fixed_width)
+    widened = len(fixed_width)
     found = strings(netlist)
-    if not found and not widened:
+    if not replace and not found:
         return text, f"join_resistors: {netlist.name}, no {MODEL} string to join, copied unchanged"
 
     # one instance per string, at its first segment's place
@@ -259,6 +275,8 @@ def join(text):
         summary += f"total capacitance kept ({total_out * 1e15:.1f} fF)"
     if widened:
         summary += f", {widened} fixed-width {MODEL} written as the scalable model"
+    if dropped_dummies:
+        summary += f", {dropped_dummies} dummies dropped"
     return out, summary
 
 

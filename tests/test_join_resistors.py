@@ -145,7 +145,10 @@ def test_split_resistor_of_the_drawn_amplifier(tmp_path):
     assert match[0] in text
     assert "cut1" not in text and "cut2" not in text
     before, after = join_resistors.parse(extracted), join_resistors.parse(text)
-    assert len(after.devices) == len(before.devices)
+    shorted = [device for device in before.devices if len(set(device.nets)) == 1]
+    assert shorted and not [device for device in after.devices if len(set(device.nets)) == 1]
+    assert len(after.devices) == len(before.devices) - len(shorted)
+    assert f"{len(shorted)} dummies dropped" in summary
     assert total(after) == pytest.approx(total(before) + 6)
     assert caps(after)[frozenset((top, "VSS"))] == pytest.approx(caps(before).get(frozenset((top, "VSS")), 0) + 3)
     assert "3 res_xhigh_po segments into 1 instance, 6.0 fF moved, total capacitance kept" in summary
@@ -156,3 +159,10 @@ def test_fixed_width_resistor_is_written_as_the_scalable_model():
     assert "X0 OUT IN VSS sky130_fd_pr__res_xhigh_po w=0.35 l=499.79\n" in text
     assert "1 fixed-width res_xhigh_po written as the scalable model" in summary
     assert total(netlist) == pytest.approx(1.2)
+
+
+def test_dummies_are_dropped_and_their_capacitance_kept():
+    text, summary, netlist = joined("join_dummies.spice")
+    assert [device.name for device in netlist.devices] == ["X0", "X1"]
+    assert total(netlist) == pytest.approx(3.5)
+    assert "3 dummies dropped" in summary
