@@ -7,11 +7,6 @@ import subprocess
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
-# The trim and TC benches read VREF 30 us or more after each wake or ramp, long after
-# the kicks that need the project's reltol of 1e-4. At 1e-3 they run twice as fast,
-# keep every trim code and move no reading by more than 0.08 mV (Design failures,
-# section Run time).
-READING_OPTIONS = "reltol=1e-3"
 
 
 class BenchError(RuntimeError):
@@ -28,7 +23,7 @@ def environment(*names):
     return values
 
 
-def compose(template, root, header, netlist, params=None, temp=None, options=None):
+def compose(template, root, header, netlist, params=None, temp=None):
     """Return a deck made from a bench template with the kit header and the cells."""
     lines = pathlib.Path(template).read_text().splitlines()
     if not lines or lines[-1].strip().lower() != ".end":
@@ -40,8 +35,6 @@ def compose(template, root, header, netlist, params=None, temp=None, options=Non
             line = f".include {pathlib.Path(root, match.group(1)).resolve()}"
         body.append(line)
     deck = [lines[0], f".include {header}", f".include {netlist}"]
-    if options:
-        deck.append(f".option {options}")
     control = next((i for i, line in enumerate(body) if line.strip().lower() == ".control"), len(body))
     overrides = [f".param {name}={value}" for name, value in (params or {}).items()]
     if temp is not None:

@@ -5,7 +5,7 @@ import pathlib
 import re
 import sys
 
-from forvref.bench import READING_OPTIONS, BenchError, compose, environment, run
+from forvref.bench import BenchError, compose, environment, run
 from forvref.netlist import NetlistError, scale_bodies
 from forvref.tc import TcInputError, box_tc_ppm, slope_ppm
 
@@ -69,8 +69,7 @@ def main():
 
     template = folder / "tc_template.sp"
     template.write_text(sweep(ROOT / "benches/tc.sp", temperatures))
-    deck = compose(template, ROOT, env["SIGNOFF_HEADER"], netlist, {"code": int(env["SIGNOFF_CODE"])},
-                   options=READING_OPTIONS)
+    deck = compose(template, ROOT, env["SIGNOFF_HEADER"], netlist, {"code": int(env["SIGNOFF_CODE"])})
     plain, corrected = points(run(deck, folder, "tc"), temperatures)
     figures = {"slope_ppm": slope_ppm(plain), "slope_res_ppm": slope_ppm(corrected),
                "tc_ppm": box_tc_ppm(plain), "tc_res_ppm": box_tc_ppm(corrected)}

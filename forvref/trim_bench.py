@@ -3,7 +3,7 @@
 import pathlib
 import sys
 
-from forvref.bench import READING_OPTIONS, BenchError, compose, environment, figures, run
+from forvref.bench import BenchError, compose, environment, figures, run
 from forvref.trim import CODES, TARGET_MV, choose_code
 from forvref.trim_table import table
 
@@ -47,7 +47,7 @@ def main():
     corner_vdd, corner_temp = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"])
 
     # all codes at the trim condition
-    deck = compose(ROOT / "benches/codes.sp", ROOT, header, netlist, {"vdd": TRIM_VDD}, TRIM_TEMP, READING_OPTIONS)
+    deck = compose(ROOT / "benches/codes.sp", ROOT, header, netlist, {"vdd": TRIM_VDD}, TRIM_TEMP)
     readings = code_readings(run(deck, folder, "trim_codes"))
     code = choose_code(readings)
 
@@ -58,7 +58,7 @@ def main():
         corner = readings[code]
     else:
         deck = compose(ROOT / "benches/function.sp", ROOT, header, netlist, {"vdd": corner_vdd, "code": code},
-                       corner_temp, READING_OPTIONS)
+                       corner_temp)
         corner = corner_reading(run(deck, folder, "trim_corner"))
 
     found = trim_figures(readings, corner)

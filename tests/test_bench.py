@@ -50,15 +50,6 @@ def test_compose_places_overrides_before_control(tmp_path):
     assert deck[-1] == ".end"
 
 
-def test_compose_options_follow_the_header(tmp_path):
-    # ngspice takes the last value of an option, so the deck's own must come after the header's
-    template = tmp_path / "bench.sp"
-    template.write_text("title line\nv1 a 0 1\n.end\n")
-    deck = compose(template, tmp_path, "/h.spice", "/n.spice", options="reltol=1e-3").splitlines()
-    assert deck[:4] == ["title line", ".include /h.spice", ".include /n.spice", ".option reltol=1e-3"]
-    assert ".option" not in "".join(compose(template, tmp_path, "/h.spice", "/n.spice"))
-
-
 def test_compose_rejects_deck_without_end(tmp_path):
     template = tmp_path / "bench.sp"
     template.write_text("title line\nv1 a 0 1\n")

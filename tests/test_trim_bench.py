@@ -22,8 +22,7 @@ def bench(monkeypatch, capsys, codes_log, corner_log=None, corner_vdd="1.8", cor
         monkeypatch.setenv(name, value)
     decks = {}
 
-    def compose(template, root, header, netlist, params=None, temp=None, options=None):
-        assert options == trim_bench.READING_OPTIONS
+    def compose(template, root, header, netlist, params=None, temp=None):
         decks[pathlib.Path(template).name] = params
         return pathlib.Path(template).name
 
