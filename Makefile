@@ -28,6 +28,7 @@ layout:
 
 layout-plot: layout
 	$(PYTHON) scripts/plot_layout.py build/gds/forvref_ea.gds --out doc/ea_layout.png
+	$(PYTHON) scripts/plot_layout.py build/gds/forvref_core.gds --out doc/core_layout.png
 
 signoff: layout
 	@for config in $(CONFIGS); do \

@@ -233,9 +233,14 @@ whether that test runs in CI today. A row whose fix is not built says so and is 
        function deck 5 to 6 s instead of 2 to 3, about 170 core-minutes in all. The fuse-load logic
        at transistor level would cost about 47 minutes a corner.
      - serious
-     - Not built. The core is not drawn yet and the project has no fuse-load logic, so every
-       resistor still reaches the simulations as one instance. Open.
-     - the recorded time of .ci/run and the README's core-minutes table
+     - Built for the core. R1A and R1B are drawn as eight interdigitated segments each, so Magic's
+       netlist holds 22 poly instances. Every simulation takes the core from a copy in which
+       scripts/join_resistors.py joins each series string into one instance of the summed length
+       and keeps all of Magic's capacitance, and the README (section Layout) records the difference
+       against Magic's own netlist. The fuse-load logic is not built, and its cost stays open with
+       it.
+     - the recorded time of .ci/run, the README's core-minutes table and the comparison with
+       Magic's own netlist
      - yes
    * - 23
      - The noise plan cannot reach 80 uVrms. The unnamed terms add 51 uVrms, and the pnps' term is
@@ -282,11 +287,12 @@ whether that test runs in CI today. A row whose fix is not built says so and is 
        of 7, so a gradient across the array gives an offset that the common centroid was meant to
        cancel.
      - minor
-     - The claim holds for the layout as drawn now. In the middle row of the CAT group in
-       layout/forvref_ea.py, xinp_unit1, xinp_unit2 and xinp_unit3 sit in slots 6, 8 and 3 and the
-       two devices of the half unit in slots 1 and 13, while slot 11, the mirror of slot 3, holds a
-       dummy. With each half-unit device counted as a quarter unit this gives 5.86. The 1, 2 and 4
-       units are centred on slot 7. Symmetric placement and a centroid test of every matched group
-       are not built. Open.
-     - a centroid test of every matched group and the trim rows on the redrawn EA, once built
-     - no
+     - The claim held for the layout as first drawn. In the middle row of the CAT group in
+       layout/forvref_ea.py, xinp_unit1, xinp_unit2 and xinp_unit3 sat in slots 6, 8 and 3 and the
+       two devices of the half unit in slots 1 and 13, while slot 11, the mirror of slot 3, held a
+       dummy. With each half-unit device counted as a quarter unit this gave 5.86. xinp_unit3 is now
+       drawn as two fingers of half its width in slots 3 and 11, which puts the fixed units'
+       centroid on slot 7. Closed.
+     - the centroid tests of every matched group in both drawn blocks (tests/test_layout.py,
+       tests/test_core_layout.py) and the trim rows on the redrawn EA
+     - yes

@@ -1,4 +1,4 @@
-"""Draw the EA layout as a small PNG for the docs."""
+"""Draw a block's layout as a small PNG for the docs."""
 import argparse
 
 import gdstk

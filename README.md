@@ -94,36 +94,106 @@ the box TC in 5 C steps in doc/tc_fine.md (extracted EA) and the mismatch terms 
 
 ## Layout
 
-![forvref_ea layout](doc/ea_layout.png)
+Two blocks are drawn, the error amplifier and the core. Each has a short script under layout/ that
+reads the device sizes and nets from its cell file, draws each distinct device once with the
+kit's own Magic generator, and places and wires them with gdstk into build/gds/, which is not
+committed. layout/drawing.py holds what the two scripts share: the layer table, the schematic
+reader, shapes and vias, and the call into Magic. Devices sit in rows. Every terminal drops in
+metal 1 to a metal 2 bus in the channel below its row (drain and source) or above it (gate), and
+each net's buses meet on one metal 3 spine, where the ports are labelled. A tap strip runs under
+every channel and joins the guard ring around each group of rows.
 
-The error amplifier is drawn. layout/forvref_ea.py reads the device sizes and nets from
-cells/forvref_ea.spice, draws each distinct device once with the kit's own Magic generator, and
-places and wires them with gdstk into build/gds/forvref_ea.gds, which is not committed. Devices sit
-in rows of single fingers. Every terminal drops in metal 1 to a metal 2 bus in the channel below
-its row (drain and source) or above it (gate), and each net's buses meet on one metal 3 spine to
-the right, where the ports are labelled. A tap strip runs under every channel and joins the guard
-ring around each group of rows.
+| block | size | area (signoff's figure) | largest part |
+|---|---|---|---|
+| forvref_ea | 187.7 um x 403.5 um | 75,730 um^2 | the Miller MIM array, 131 um x 221 um (38 %) |
+| forvref_core | 193.5 um x 211.7 um | 40,955 um^2 | the mirror array, 172 um x 75 um |
+
+Each script keeps the order of its matched arrays as small tables, and tests/test_layout.py and
+tests/test_core_layout.py check that every matched group's centroid lies within a tenth of a slot
+of its array's centre: the CAT pair's main devices, the 1, 2 and 4 units and the fixed units, the
+load mirror, the four mirror outputs, Q1 and Q2, and R1A and R1B.
+
+### Error amplifier
+
+![forvref_ea layout](doc/ea_layout.png)
 
 | group | rows | arrangement |
 |---|---|---|
-| CAT pair | 3 rows of lvt fingers, L = 8 um, in one guard ring | the main devices A (INN) and B (INP) as 12 fingers of W = 15 um each, BAAB repeated in the lower row and ABBA in the upper one, so that both centroids lie at the array's centre; the units in the middle row, the 1 unit in the centre slot and the 2 and 4 units in pairs symmetric about it, with the fixed 3.5 units of B in the other slots (the odd one beside an end dummy); dummies at every row end |
+| CAT pair | 3 rows of lvt fingers, L = 8 um, in one guard ring | the main devices A (INN) and B (INP) as 12 fingers of W = 15 um each, BAAB repeated in the lower row and ABBA in the upper one, so that both centroids lie at the array's centre; the units in the middle row, the 1 unit in the centre slot and the 2 and 4 units in pairs symmetric about it, with the fixed 3.5 units of B in mirrored pairs of slots (the third unit as two fingers of half its width); dummies at every row end |
 | load mirror | 2 rows in the n-well | each of the four devices as 2 fingers of W = 6.5 um in common centroid, t1 t2 d1 d2 in the first row and d2 d1 t2 t1 in the second, with dummies |
 | small PMOS | 1 row in the n-well | drive, trim switches, inverters, hold-off, Miller reset, the nulling pfet and power-down devices |
 | bias and small NMOS | 2 rows | tail, sink and bias fingers (W = 4 um, L = 4 um) with dummies; switches, parks, inverters, the Miller reset, the nulling nfet and the nulling poly resistor |
 | Miller capacitor | 4 columns of 7 MIM units, 30 um x 30 um | column rails joined below the array (OUT), top-plate links joined above it (comp) |
 
-`signoff run signoff/forvref_ea.toml` checks the block alone: Magic's and KLayout's DRC, netgen
-LVS after Magic's extraction (capacitance only), its open-loop gain with the core's bias and VG
-load, and the planted fault ea_layout (one load-mirror gate left off its net), which LVS catches.
-The block is 187.7 um x 403.5 um, 75,730 um^2 in signoff's figure, of which the capacitor array
-takes 131 um x 221 um, about 38 %. In signoff/forvref.toml the EA has its layout key, so every
-bench simulates its extracted netlist, while the other four blocks are still schematics with their
-estimated wire loads between blocks.
-
 Magic's extraction rules count the metal 4 over each capacitor unit as metal 4 over metal 3
 (84 aF/um^2), which gives 2.25 pF between OUT and comp beside the 28 MIM devices. The top plate
 lies between the two there, so this capacitance is most likely counted twice. The figures in this
 README keep it, and it adds about 4 % to the Miller capacitance.
+
+### Core
+
+![forvref_core layout](doc/core_layout.png)
+
+| group | arrangement |
+|---|---|
+| mirror | the 21 units of MP_A, MP_B, MP_O and MP_E (6, 6, 7 and 2), each one device of two fingers, W = 2 um and L = 16 um, whose shared middle diffusion is the node between the stacked pair; 7 rows of 3 units, point-symmetric about the centre, which holds MP_O's odd unit, with a dummy unit at each row end |
+| precharge copy | MP_P's 9 units (L = 5 um) in one row above the mirror with a dummy at each end, and the precharge's pfet switches at the row's end |
+| pnps | a 3 x 3 array at the kit's 6.44 um pitch with Q1 in the centre, inside a ring of 16 dummy pnps |
+| R1A and R1B | 8 segments each, w = 1.75 um, in the order D A B B A A B B A A B B A A B B A D, with a dummy segment at each end, joined in series in metal |
+| R0 and R3 | one snake body each from the kit's generator, beside the R1 segments with their fingers in the same direction |
+| switches | the nfet switches, R3P (one snake) and RSL (one snake of 48 fingers) in their own ring, apart from the matched groups, with the slow switch's 20 um MIM beside them |
+
+The spines sit on the left, the side that faces the EA in the macro, with VA and VB outermost and
+side by side. Their routes are close to mirror images but not exact ones, because VA also takes Q1's
+emitter and VB R0's head. Magic's extraction gives VA 136 fF and VB 152 fF of wiring, with 49 fF
+between them, and VG 428 fF, which stays small against the mirror's own gate capacitance of about
+10 pF.
+
+`signoff run signoff/forvref_core.toml` checks the core alone: Magic's and KLayout's DRC, netgen
+LVS, and the core_vref row, VREF with the core's extraction closed by the EA's schematic
+(benches/core.sp).
+
+### Extraction
+
+Magic extracts every R1 segment as its own res_xhigh_po, so the core's netlist holds 22 poly
+instances against the schematic's 6, and each is a slow behavioural subcircuit in ngspice. `make
+layout` therefore draws both blocks, takes Magic's netlist of the core through signoff's
+extraction, and writes build/joined/forvref_core.spice with scripts/join_resistors.py. That
+script joins each series string into one instance of the summed length, moves the capacitance on
+the inner nets to the string's ends so that the total is kept, and writes the kit's fixed-width
+subcircuit (RSL at w = 0.35 um) as the scalable model that it calls. It also drops the 50 dummy
+devices, whose terminals all sit on one net, because each is a whole model evaluation at every
+step and together they made the benches a fifth slower, and keeps every other device and all of
+Magic's capacitors. signoff/forvref.toml and signoff/forvref_core.toml sign off on that netlist
+(`extracted`), and `-D core_extracted=` takes Magic's own instead.
+
+Against Magic's own netlist (22 poly instances and the 50 dummies), the joined one moves the main
+rows as below, from `signoff sim` of the function, codes, wake, first_wake and loop benches at
+the three corners on both netlists at commit d3f3f43, four runs at a time each. The trim bench was
+not compared, because dropping the dummies changes the random draws of every die.
+
+| row | joined | Magic's own | largest difference |
+|---|---|---|---|
+| function_typical (tt, code 100) | 599.958 mV | 599.716 mV | 0.242 mV, the 14 extra heads of each R1 string |
+| startup (all corners and codes) | 589.88 to 604.69 mV | 589.70 to 604.44 mV | 0.242 mV |
+| wake_error | 0.002 to 0.467 mV | 0.002 to 0.466 mV | 0.004 mV |
+| first_wake_error | 0.002 to 0.510 mV | 0.002 to 0.510 mV | 0.016 mV |
+| loop_phase_margin | 60.3 to 83.6 deg | 60.3 to 81.3 deg | 4.2 deg at ss_cold, code 100 |
+| trim_monotonic | 1.267 to 1.961 mV | 1.269 to 1.961 mV | 0.002 mV |
+| core-minutes of these five benches | 28.3 | 39.2 | 39 % more on Magic's own |
+
+### MIM over the devices
+
+The MIM capacitor lies between metal 3 and metal 4, so a block whose wiring stays in metal 1 and
+metal 2 under the array could carry its capacitor over its own devices. In the EA the 28 units
+(131 um x 221 um with their frame, 28,986 um^2) sit below rows that take about 188 um x 172 um with
+their spines. Rearranged as 6 columns of 5 units and placed over the rows, with the metal 3 spines
+moved out from under it, the array would save about 29,000 um^2, leaving the EA at about
+47,000 um^2. The array's OUT plate would then face the rows' wiring, so it belongs over the bias
+and mirror rows rather than over the CAT pair and stage1, which set the margin at the crossings.
+In the core only RSL's 20 um MIM (447 um^2) could move over the switches, about 1 % of the block.
+These are estimates from the drawn geometry for the macro's floorplan, and neither block is drawn
+that way.
 
 ## Status
 
@@ -131,7 +201,7 @@ README keep it, and it adds about 4 % to the Miller capacitance.
 |---|---|
 | schematic | all five blocks as transistors (cells/) |
 | simulation | every bench of the specification runs in `signoff run` at tt, ss_cold and ff_hot; crossings, 5 C TC and waveforms as make targets |
-| layout, extraction, DRC, LVS | the error amplifier is drawn, clean in DRC and matched in LVS, and simulated from its extraction; the core, start-up, power-down network and filter are not drawn yet |
+| layout, extraction, DRC, LVS | the error amplifier and the core are drawn, clean in DRC and matched in LVS, and simulated from their extractions (the core's with its R1 strings joined); the start-up, power-down network and filter are not drawn yet |
 | model, solver, datasheet | the statistical model (forvref/model.py) and its bench: the core closed by the amplifier (forvref/model_core.py, benches/model_core.sp), the amplifier alone (forvref/model_ea.py, benches/model_ea.sp), their devices' draws (forvref/model_devices.py) and the composition (forvref/model_bench.py); the optimal-separation solver (forvref/solver.py); the noise breakdown (scripts/noise_breakdown.py); and doc/datasheet.md with the trim procedure |
 
 What is not met or not built yet is listed in signoff/pending, one row each, with its reason.

@@ -59,38 +59,46 @@ it comes up in power-down and is first woken at 40 us. Both runs then go down at
 again at 100 us. The release is taken where KICKB rises, counted from the start of the ramp or from
 the fall of PD. VREF has settled once it stays within 1 % of its value at the end of its window,
 which for the first wake is 20 us after it and for the others 60 us. The figures come from
-`make waves` at commit b603277, with the EA extracted and the other blocks as schematics.
+`make waves` at commit d3f3f43, with the EA and the core extracted (the core's R1 strings joined)
+and the other blocks as schematics.
 
 | corner | code | ramp start, release / settled (us) | first wake, release / settled (us) | later wake, release / settled (us) |
 |---|---|---|---|---|
-| tt | 000 | 5.7 / 4.3 | 5.0 / 7.1 | 5.0 / 7.3 |
-| tt | 111 | 5.7 / 4.2 | 5.0 / 7.2 | 5.0 / 7.4 |
-| ss_cold | 000 | 9.8 / 9.6 | 9.5 / 9.4 | 9.4 / 9.2 |
-| ss_cold | 111 | 9.9 / 9.3 | 9.5 / 9.1 | 9.4 / 8.9 |
-| ff_hot | 000 | 4.9 / 5.3 | 4.3 / 7.2 | 4.3 / 6.7 |
-| ff_hot | 111 | 4.9 / 5.2 | 4.3 / 7.2 | 4.3 / 6.6 |
-| ff_high_cold | 000 | 4.0 / 3.7 | 2.9 / 4.8 | 2.9 / 4.5 |
-| ff_high_cold | 111 | 4.0 / 3.7 | 2.9 / 5.0 | 2.9 / 4.5 |
-| ss_high_hot | 000 | 6.7 / 3.2 | 5.6 / 10.8 | 5.6 / 9.9 |
-| ss_high_hot | 111 | 6.7 / 3.1 | 5.6 / 10.7 | 5.6 / 9.9 |
-| ff_low_hot | 000 | 8.1 / 8.7 | 7.9 / 8.2 | 7.9 / 8.3 |
-| ff_low_hot | 111 | 8.1 / 8.9 | 7.9 / 8.4 | 7.9 / 8.4 |
-| ff_passives_high | 000 | 5.9 / 5.5 | 3.9 / 4.5 | 3.9 / 4.2 |
-| ff_passives_high | 111 | 5.9 / 5.4 | 3.9 / 4.6 | 3.9 / 4.4 |
-| ss_passives_low | 000 | 10.4 / 4.1 | 10.0 / 1.6 | 9.9 / 2.1 |
-| ss_passives_low | 111 | 10.5 / 4.2 | 10.1 / 1.6 | 10.0 / 2.0 |
+| tt | 000 | 5.7 / 4.5 | 5.2 / 8.0 | 5.2 / 4.8 |
+| tt | 111 | 5.8 / 4.5 | 5.2 / 4.3 | 5.2 / 4.7 |
+| ss_cold | 000 | 10.0 / 7.2 | 9.7 / 6.7 | 9.6 / 6.7 |
+| ss_cold | 111 | 10.1 / 6.9 | 9.8 / 6.4 | 9.7 / 6.3 |
+| ff_hot | 000 | 5.0 / 5.5 | 4.4 / 7.3 | 4.4 / 6.9 |
+| ff_hot | 111 | 5.0 / 5.3 | 4.4 / 7.4 | 4.4 / 6.8 |
+| ff_high_cold | 000 | 4.0 / 3.8 | 3.0 / 5.1 | 3.0 / 4.6 |
+| ff_high_cold | 111 | 4.0 / 3.7 | 3.0 / 5.4 | 3.0 / 4.6 |
+| ss_high_hot | 000 | 6.7 / 3.2 | 5.8 / 10.8 | 5.8 / 10.5 |
+| ss_high_hot | 111 | 6.7 / 3.1 | 5.8 / 10.8 | 5.8 / 10.3 |
+| ff_low_hot | 000 | 8.3 / 9.1 | 8.1 / 8.3 | 8.1 / 8.3 |
+| ff_low_hot | 111 | 8.3 / 9.1 | 8.2 / 8.5 | 8.1 / 8.5 |
+| ff_passives_high | 000 | 5.9 / 5.5 | 4.0 / 4.6 | 4.0 / 4.3 |
+| ff_passives_high | 111 | 5.9 / 5.4 | 4.0 / 4.8 | 4.0 / 4.5 |
+| ss_passives_low | 000 | 10.7 / 4.3 | 10.3 / 1.7 | 10.2 / 2.2 |
+| ss_passives_low | 111 | 10.7 / 4.4 | 10.4 / 1.8 | 10.3 / 2.2 |
 
 The later wake is given from the ramp run. In the other run it releases at the same time.
 
 No start or wake chatters. Each of the 64 has one kick and one KICKB rise. The top-up acts once
-during the release hold in both wakes at ff_high_cold and ff_passives_high, in the first wake at
-tt, and in the ramp start at ff_low_hot just before KICKB rises. After a 1 us supply ramp VREF
-settles 3.1 to 9.6 us after the release, so no start takes more than the 10 us of a clean start.
-The longest is at ss_cold, code 000, released 9.8 us after the ramp, with only 0.4 us of margin.
+during the release hold in both wakes at ff_high_cold and ff_passives_high and in the first wake at
+tt, code 111. After a 1 us supply ramp VREF settles 3.1 to 9.1 us after the release, so every
+ramp start is a clean one. The latest release is at ss_passives_low, 10.7 us after the ramp, and
+at ss_cold it comes 10.0 to 10.1 us after it, 0.2 us later than with the schematic core.
 
-The first wake after a power-up in power-down now behaves like a later wake. It releases within
-0.1 us of it and settles within 0.9 us of it. Its 30 us readings are the first_wake rows above and
-in CI.
+The wakes at ss_high_hot are not clean. The later wake there settles 10.3 to 10.5 us after the
+release and the first wake 10.8 us after it, past the 10 us of a clean start. With the schematic
+core (`make waves` at b603277) the later wake took 9.9 us and the first wake 10.7 to 10.8 us, so
+the first wake was already past it and the drawn core moved the later one over. Both are read
+well within 0.6 mV at 30 us, and the item is listed in signoff/pending.
+
+The first wake after a power-up in power-down releases within 0.12 us of a later wake. It settles
+within 0.9 us of it, except at tt, code 000, where it takes 8.0 us against 4.8 us, and is 1.2 mV
+above its final value at the end of its 20 us window. Its 30 us readings are the first_wake rows
+above and in CI.
 
 At ss_cold every start and wake creeps. VREF overshoots by about 20 mV after the release, comes
 back into the 1 % band and then falls with the filter's time constant, from about 4 mV high 20 us

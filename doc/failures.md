@@ -382,6 +382,27 @@ Magic's extraction and netgen's LVS) on the GDS that layout/forvref_ea.py writes
   wiring to 209 fF and moved the margins by less than 1.5 degrees. Neither was kept. The sign-off
   corners keep 68 degrees or more, and the two crossings stay open in signoff/pending.
 
+## Layout: core
+
+The checks below are those of `signoff run signoff/forvref_core.toml` on the GDS that
+layout/forvref_core.py writes, and of `signoff extract` on it.
+
+- **Snake resistors off their length.** R0, R3, R3P and RSL are each one snake body from the kit's
+  generator. With the total length divided evenly over the fingers, RSL's 24 fingers of 20.916 um
+  extracted as l = 508.25 against 500, and a length drawn in Magic extracted a few tenths of a
+  percent apart from the same cell read back from its GDS. The script now keeps finger lengths on a
+  0.01 um grid, extracts each snake once from its written GDS and corrects the finger length by what
+  the bends add. Every snake then extracts within 0.05 % of the schematic.
+- **RSL under another model name.** At w = 0.35 um Magic extracts the slow-switch resistor as
+  sky130_fd_pr__res_xhigh_po_0p35, the kit's fixed-width subcircuit, which calls the scalable model
+  with the same w and l. LVS accepts it, and the simulations see the same resistor.
+- **Every R1 segment its own instance.** R1A and R1B are eight interdigitated segments each, and
+  Magic extracts each segment as its own res_xhigh_po (22 poly instances instead of 6). The
+  simulations take the core from a copy in which scripts/join_resistors.py joins each series string
+  into one instance of the summed length and moves the capacitance on the inner nets to the string's
+  ends, keeping the total. The difference against Magic's own netlist is in the README (section
+  Layout).
+
 ## Model and trim step
 
 - **False operating points in the model's fit.** The first model bench took one transient operating
@@ -440,6 +461,41 @@ Magic's extraction and netgen's LVS) on the GDS that layout/forvref_ea.py writes
 - **Pins held at 1.8 V.** The first core bench drove PDB, PCB and the trim pins from fixed sources,
   so at the line's 1.5 V end they sat above the supply. They are now behavioural sources that follow
   VDD, as the harness's pin drivers do.
+
+## Run time
+
+The `.ci/run` at 7bffee7 took 41.5 minutes and 286.4 core-minutes of benches on this machine,
+against the 25 minutes of the plan's budget, and the trim bench alone took 154.2 of them. Each
+attempt below was timed on copies of one bench's decks, beside the same other load.
+
+- **A longer maximum step.** The codes deck, which every trim sample runs, took 77 s with a maximum
+  step of 1 us against 78 s with 0.2 us, because the steps between the wakes are set by the
+  truncation error and not by the cap. Not kept.
+- **KLU.** The same deck took 72 s with KLU against 81 s with Sparse, and its readings moved by
+  less than 1 uV. In the `.ci/run` at 191eb0c, which was stopped, KLU left the loop deck's optran
+  stuck at ss_cold for over 15 minutes (41 s with Sparse), and the model bench's noise plots came
+  out complex, which its raw reader refuses. In the `.ci/run` at 8de0eb8 it failed trim sample 19
+  at tt with a time step too small at the first power-down, where Sparse at the same tolerance
+  reads every code. KLU was dropped.
+- **A looser tolerance where VREF is only read.** The trim and TC benches read VREF 30 us or more
+  after each wake or ramp, long after the kicks that needed reltol = 1e-4. At 1e-3 the codes deck
+  took 40 s against 78 s, with its readings at most 8 uV apart. Over 8 trim samples at tt and 8 at
+  ss_cold (with KLU) every sample kept its code, the trimmed readings moved by at most 9 uV and
+  the untrimmed ones by at most 75 uV, and the bench took 12.7 against 25.2 core-minutes. The TC
+  bench at ss_cold and ff_hot moved by at most 0.016 ppm/C and took 6.9 against 13.7
+  core-minutes. In the `.ci/run` at eaf0cfe, with the dummies dropped and so other dies, trim
+  sample 36 at ss_cold read every code at about -720 mV, a false state of the poly model, where
+  the same deck at 1e-4 reads 591.8 to 602.2 mV. Both benches went back to 1e-4, since a false
+  state at the looser tolerance cannot be told from a broken die.
+- **The layout's dummies.** The drawn core brought 50 shorted dummy devices into the simulations
+  (32 pfets of the mirror and precharge rows, 16 pnps and 2 poly segments). Each carries no current
+  and is still a whole model evaluation at every step. scripts/join_resistors.py now drops every
+  device whose terminals all sit on one net and keeps all of Magic's capacitors. Without mismatch
+  the codes deck at tt read the same eight codes to 1 uV with and without them, in 76 s against
+  95 s. With mismatch the samples change, because the dummies no longer take their draws from the
+  random sequence, so the 40 samples are a different set of dies.
+
+RUN_TIME_RESULT
 
 ## Open
 
