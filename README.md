@@ -38,50 +38,58 @@ the mirror current passes a VBE/R threshold, and stays released until PD rises o
 
 ## Results
 
-Every figure below comes from the extracted error amplifier, with the core, start-up, power-down
-network and filter as schematics, and the model's from the model bench on the same netlists. They
-are from one run of `.ci/run` on a clean clone with an empty HOME at commit 057001a on
-2026-12-26, in which `signoff run signoff/forvref.toml` and `signoff run signoff/forvref_ea.toml`
-both ended SIGNOFF PASS. Its transistor figures equal those of the earlier `.ci/run` at e8ce726,
-which the plots and records below were made beside, since the circuit has not changed since. Trim samples are 40 fixed seeds at tt and at ss_cold, and the model's are
-10,000 dies with one fixed seed.
+The figures below come from the extracted error amplifier and the extracted core (its R1 strings
+joined and its dummies dropped), with the start-up, power-down network and filter as schematics,
+and the model's from the model bench on the same netlists. They are from one run of `.ci/run` on a
+clean clone with an empty HOME at commit 5fc5feb on 2026-12-26, in which every row of
+`signoff run signoff/forvref.toml` passed and the goal model_agreement missed (below). The column
+on the schematic core gives the `.ci/run` at 057001a, whose figures the run at 7bffee7 repeated,
+with only the EA drawn, so the difference between the two columns is the cost of the core's
+layout. Trim samples are 40 fixed seeds at tt and at ss_cold, and the model's are 10,000 dies with
+one fixed seed. The 40 dies are not the same in the two columns, because the extracted core lists
+its devices in another order and each device takes its draws in turn.
 
-| row | limit | figure | where |
-|---|---|---|---|
-| function_typical (VREF, code 100, ramps of 1 us and 100 us) | 594 to 606 mV | 599.94 mV | tt |
-| startup (codes 000, 100, 111, both ramps) | 570 to 630 mV | 589.90 to 604.67 mV | all three corners |
-| trimmed_sigma (40 samples) | at most 2.0 mV | 0.497 mV | tt |
-| untrimmed_sigma (code 100, the same 40 samples) | reported; our cap 3.5 mV | 2.739 mV | tt |
-| sigma_ratio (goal) | at most 0.40 | 0.182 | tt |
-| slow_cold_within_9mv (40 samples) | at least 0.95 | 1.00 (40 of 40) | ss_cold |
-| tc_box (codes 000, 011, 100, 111) | at most 75 ppm/C | 11.6 to 63.8 ppm/C (worst ss_cold, code 000) | all three corners |
-| tc_box_resistor_tc (our row, poly TC put back) | at most 75 ppm/C | 9.2 to 51.6 ppm/C (worst tt, code 111) | all three corners |
-| supply_current | at most 24 uA | 20.24 uA | tt |
-| pd_current | at most 100 nA | 2.52 nA | ff_hot |
-| wake_error (codes 000, 100, 111) | at most 0.6 mV | 0.041 (tt), 0.457 (ss_cold), 0.002 mV (ff_hot) | |
-| first_wake_error (our row, codes 000, 100, 111) | at most 0.6 mV | 0.033 (tt), 0.499 (ss_cold), 0.002 mV (ff_hot) | |
-| short_pd_wake_error (our row, PD of 40 ns and 1 us) | at most 0.6 mV | 0.029 (tt), 0.451 (ss_cold), 0.001 mV (ff_hot) | |
-| loop_phase_margin (codes 000, 100, 111) | at least 45 deg | 72.8 (tt), 80.2 (ss_cold), 60.8 deg (ff_hot) | |
-| loop_pc_phase_margin (our row, PC held on) | at least 45 deg | 71.9 (tt), 79.5 (ss_cold), 59.9 deg (ff_hot) | |
-| start_mismatch_ramp, start_mismatch_wake, start_mismatch_first_wake (our rows, 40 samples at -20 C) | 570 to 630 mV | 587.0 to 602.9 mV after the ramp, 596.8 to 612.0 mV after the wake, 587.0 to 602.9 mV after the first wake from a power-up in power-down | ss at 1.5 V, ff at 1.98 V |
-| trim_monotonic (smallest rising step) | at least 0.1 mV | 1.56 (tt), 1.26 (ss_cold), 1.96 mV (ff_hot) | |
-| model_sigma (model, 10,000 dies) | at most 2.0 mV | 0.545 mV | tt |
-| model_agreement (goal) | at most 0.20 | 0.097 (0.545 against 0.497 mV) | tt |
-| model_yield (stretch, within 6 mV after trim) | | 100.00 % | tt |
-| model_sigma_ratio (our row) | at most 0.40 | 0.204 | tt |
-| model_within_9mv (our row, 1.5 V, -20 C) | at least 95 % | 100.00 % | ss_cold |
-| model_noise_agreement (our row, the model's noise over the whole circuit's) | 0.9 to 1.1 | 0.980 (tt), 0.982 (ss_cold), 0.980 (ff_hot) | |
-| psrr_10k (stretch) | at least 40 dB | 63.2 (tt), 37.2 (ss_cold), 55.1 dB (ff_hot), missed at ss_cold | |
-| noise, 10 Hz to 100 kHz (stretch) | at most 80 uVrms | 124.5 (tt), 112.8 (ss_cold), 140.5 uVrms (ff_hot), missed | |
+| row | limit | drawn core | schematic core | where |
+|---|---|---|---|---|
+| function_typical (VREF, code 100, ramps of 1 us and 100 us) | 594 to 606 mV | 599.96 mV | 599.94 mV | tt |
+| startup (codes 000, 100, 111, both ramps) | 570 to 630 mV | 589.88 to 604.69 mV | 589.90 to 604.67 mV | all three corners |
+| trimmed_sigma (40 samples) | at most 2.0 mV | 0.448 mV | 0.497 mV | tt |
+| untrimmed_sigma (code 100, the same 40 samples) | reported; our cap 3.5 mV | 2.129 mV | 2.739 mV | tt |
+| sigma_ratio (goal) | at most 0.40 | 0.210 | 0.182 | tt |
+| slow_cold_within_9mv (40 samples) | at least 0.95 | 1.00 (40 of 40) | 1.00 (40 of 40) | ss_cold |
+| tc_box (codes 000, 011, 100, 111) | at most 75 ppm/C | 11.0 to 62.5 ppm/C (worst ss_cold, code 000) | 11.6 to 63.8 ppm/C | all three corners |
+| tc_box_resistor_tc (our row, poly TC put back) | at most 75 ppm/C | 8.5 to 52.9 ppm/C (worst tt, code 111) | 9.2 to 51.6 ppm/C | all three corners |
+| supply_current | at most 24 uA | 20.25 uA | 20.24 uA | tt |
+| pd_current | at most 100 nA | 2.53 nA | 2.52 nA | ff_hot |
+| wake_error (codes 000, 100, 111) | at most 0.6 mV | 0.044 (tt), 0.467 (ss_cold), 0.002 mV (ff_hot) | 0.041, 0.457, 0.002 mV | |
+| first_wake_error (our row, codes 000, 100, 111) | at most 0.6 mV | 0.047 (tt), 0.510 (ss_cold), 0.002 mV (ff_hot) | 0.033, 0.499, 0.002 mV | |
+| short_pd_wake_error (our row, PD of 40 ns and 1 us) | at most 0.6 mV | 0.032 (tt), 0.473 (ss_cold), 0.002 mV (ff_hot) | 0.029, 0.451, 0.001 mV | |
+| loop_phase_margin (codes 000, 100, 111) | at least 45 deg | 72.2 (tt), 79.1 (ss_cold), 60.3 deg (ff_hot) | 72.8, 80.2, 60.8 deg | |
+| loop_pc_phase_margin (our row, PC held on) | at least 45 deg | 71.3 (tt), 78.6 (ss_cold), 59.4 deg (ff_hot) | 71.9, 79.5, 59.9 deg | |
+| start_mismatch_ramp, start_mismatch_wake, start_mismatch_first_wake (our rows, 40 samples at -20 C) | 570 to 630 mV | 588.5 to 599.8 mV after the ramp, 599.5 to 608.8 mV after the wake, 588.5 to 599.8 mV after the first wake | 587.0 to 602.9, 596.8 to 612.0, 587.0 to 602.9 mV | ss at 1.5 V, ff at 1.98 V |
+| trim_monotonic (smallest rising step) | at least 0.1 mV | 1.56 (tt), 1.27 (ss_cold), 1.96 mV (ff_hot) | 1.56, 1.26, 1.96 mV | |
+| model_sigma (model, 10,000 dies) | at most 2.0 mV | 0.543 mV | 0.545 mV | tt |
+| model_agreement (goal) | at most 0.20 | 0.212 (0.543 against 0.448 mV), missed and listed in signoff/pending | 0.097 | tt |
+| model_yield (stretch, within 6 mV after trim) | | 100.00 % | 100.00 % | tt |
+| model_sigma_ratio (our row) | at most 0.40 | 0.204 | 0.204 | tt |
+| model_within_9mv (our row, 1.5 V, -20 C) | at least 95 % | 100.00 % | 100.00 % | ss_cold |
+| model_noise_agreement (our row, the model's noise over the whole circuit's) | 0.9 to 1.1 | 0.984 (tt), 0.981 (ss_cold), 0.982 (ff_hot) | 0.980, 0.982, 0.980 | |
+| psrr_10k (stretch) | at least 40 dB | 58.0 (tt), 37.5 (ss_cold), 52.6 dB (ff_hot), missed at ss_cold | 63.2, 37.2, 55.1 dB | |
+| noise, 10 Hz to 100 kHz (stretch) | at most 80 uVrms | 123.8 (tt), 112.6 (ss_cold), 140.2 uVrms (ff_hot), missed | 124.5, 112.8, 140.5 uVrms | |
+
+The model's trimmed sigma stayed at 0.543 mV while the 40 transistor samples gave 0.448 mV, so the
+goal model_agreement missed by 0.012. The same trim bench on the joined core with its dummies still
+in, and so with other dies, gave 0.452 mV over 39 samples (`.ci/run` at 8de0eb8, stopped by a
+failed sample), so the lower figure is not one unlucky set. The cause is not found yet.
 
 The EA alone (signoff/forvref_ea.toml, extracted, code 100) has an open-loop gain of 79.2 to
 81.9 dB at 1 Hz with the core's bias and 9 pF on its output. The planted faults are caught:
 cat_weights (adjustment units wired 1, 4, 2) by trim_monotonic, cat_scale (W_U four times too wide)
-by model_sigma, and ea_layout by LVS. The loop has a DC gain of 70.9 to 73.8 dB and crosses over at
+by model_sigma, and ea_layout by LVS. The loop has a DC gain of 70.0 to 73.8 dB and crosses over at
 61 to 93 kHz at the three corners.
 
-At tt the eight codes read 593.47, 595.11, 596.74, 598.35, 599.96, 601.55, 603.12 and 604.69 mV
-(codes bench, after one wake at code 000), so the step is 1.56 to 1.64 mV. The step is 0.586 of the model's
+At tt the eight codes read 593.49, 595.13, 596.76, 598.38, 599.98, 601.57, 603.14 and 604.70 mV
+(codes bench, after one wake at code 000, `.ci/run` at 5fc5feb), so the step is 1.56 to 1.64 mV. The step is 0.586 of the model's
 untrimmed sigma at tt (2.67 mV over 10,000 dies when it was sized), as the solver gives for three
 binary pieces. The model is composed from two block benches, the core closed by the amplifier and
 the amplifier alone; it, its fit and the solver are described in the forvref datasheet, sections
@@ -151,7 +159,8 @@ between them, and VG 428 fF, which stays small against the mirror's own gate cap
 
 `signoff run signoff/forvref_core.toml` checks the core alone: Magic's and KLayout's DRC, netgen
 LVS, and the core_vref row, VREF with the core's extraction closed by the EA's schematic
-(benches/core.sp).
+(benches/core.sp), which reads 597.9 to 600.5 mV over the three corners. Magic puts 3,443 fF of
+wiring on the core and 5,212 fF on the EA (`signoff run` of both at 5fc5feb).
 
 ### Extraction
 
@@ -259,42 +268,42 @@ scripts/core_netlist.py types out cells/forvref_core.spice, whose mirror is rows
 
 | bench | what it does | ngspice runs | core-minutes | longest run (s) |
 |---|---|---|---|---|
-| function | VREF 100 us after a supply ramp of 1 us or 100 us, at a given code | 20 | 4.8 | 24 |
-| trim | every code read 30 us after a wake at 1.8 V and 27 C, the nearest kept, then read 100 us after a supply ramp at the corner (forvref/trim_bench.py) | 120 | 154.2 | 148 |
-| codes | the eight-code table, after one wake at code 000, each code read 30 us after a wake, and the smallest step | 3 | 6.0 | 123 |
-| start | a supply ramp at code 000 and a wake at code 111, then the same sample powered up in power-down and woken at code 000, VREF read 40 us after each | 80 | 47.0 | 50 |
-| tc | box TC from -20 to 85 C in 15 C steps, each point a supply ramp read at 50 and 60 us, as ngspice sees it and with the poly body's TC put back (forvref/tc_bench.py) | 12 | 25.3 | 145 |
-| supply | supply current from a transient, after the precharge window | 1 | 0.2 | 12 |
-| pd | supply current in power-down, from a transient | 1 | 0.2 | 15 |
-| wake | largest VREF error from 30 to 200 us after PD falls | 9 | 4.8 | 36 |
-| first_wake | the same after the first wake from a power-up in power-down | 9 | 2.7 | 21 |
-| short_pd | the same after PD pulses of 40 ns and 1 us given to a running part | 18 | 7.6 | 31 |
-| loop | loop gain broken at VG with a Tian probe, every gate load kept on VG, with PC off and held on | 18 | 16.4 | 58 |
-| psrr | supply rejection at 10 kHz | 3 | 1.9 | 40 |
-| noise | .noise from 10 Hz to 100 kHz, plus 4kT/R of every poly resistor through its own transfer function, with every generator's share kept for the breakdown (forvref/noise_bench.py) | 6 | 3.3 | 35 |
-| model | the model's fit from two blocks at the trim condition, the corner's own condition and eight temperatures: the core closed by the amplifier (a power-up, then operating points of every core device's one-sigma draw, the offset step, the line's ends and the noise) and the amplifier alone at the core's bias (every code, every device's draw, the input noise); then 10,000 dies, and the whole circuit's noise deck once to compare (forvref/model_bench.py) | 144 | 12.1 | 49 |
+| function | VREF 100 us after a supply ramp of 1 us or 100 us, at a given code | 20 | 3.7 | 14 |
+| trim | every code read 30 us after a wake at 1.8 V and 27 C, the nearest kept, then read 100 us after a supply ramp at the corner (forvref/trim_bench.py) | 120 | 158.7 | 132 |
+| codes | the eight-code table, after one wake at code 000, each code read 30 us after a wake, and the smallest step | 3 | 5.3 | 108 |
+| start | a supply ramp at code 000 and a wake at code 111, then the same sample powered up in power-down and woken at code 000, VREF read 40 us after each | 80 | 39.1 | 37 |
+| tc | box TC from -20 to 85 C in 15 C steps, each point a supply ramp read at 50 and 60 us, as ngspice sees it and with the poly body's TC put back (forvref/tc_bench.py) | 12 | 18.9 | 103 |
+| supply | supply current from a transient, after the precharge window | 1 | 0.1 | 9 |
+| pd | supply current in power-down, from a transient | 1 | 0.2 | 12 |
+| wake | largest VREF error from 30 to 200 us after PD falls | 9 | 4.0 | 31 |
+| first_wake | the same after the first wake from a power-up in power-down | 9 | 2.3 | 17 |
+| short_pd | the same after PD pulses of 40 ns and 1 us given to a running part | 18 | 5.7 | 22 |
+| loop | loop gain broken at VG with a Tian probe, every gate load kept on VG, with PC off and held on | 18 | 13.7 | 49 |
+| psrr | supply rejection at 10 kHz | 3 | 1.8 | 38 |
+| noise | .noise from 10 Hz to 100 kHz, plus 4kT/R of every poly resistor through its own transfer function, with every generator's share kept for the breakdown (forvref/noise_bench.py) | 6 | 3.4 | 38 |
+| model | the model's fit from two blocks at the trim condition, the corner's own condition and eight temperatures: the core closed by the amplifier (a power-up, then operating points of every core device's one-sigma draw, the offset step, the line's ends and the noise) and the amplifier alone at the core's bias (every code, every device's draw, the input noise); then 10,000 dies, and the whole circuit's noise deck once to compare (forvref/model_bench.py) | 144 | 10.5 | 35 |
 | ea gain | the EA alone: open-loop gain at 1 Hz with the core's bias and VG load (signoff/forvref_ea.toml) | 3 | 0.0 | under 1 |
-| all | | 444 | 286.4 | 148 |
+| core | the extracted core closed by the EA's schematic: VREF 60 us after a supply ramp at code 100 (signoff/forvref_core.toml, from its own run at 5fc5feb) | 3 | 0.2 | 5 |
+| all | | 444 | 267.2 | 132 |
 
-The core-minutes come from the ngspice logs of the `.ci/run` at commit 7bffee7 (`python3
-scripts/core_minutes.py build/signoff/forvref/spec`): each run uses one thread and writes its log as
-it goes, so the time from the log's creation to its last change is that run's time on one core. The
-planted fault cat_weights draws the EA again and reruns the codes bench at the three corners,
-cat_scale draws it again and reruns the model bench at tt, and ea_layout takes a few seconds of
-Magic and netgen; the EA's DRC, extraction and LVS take about 35 s.
+The core-minutes come from the ngspice logs of the `.ci/run` at commit 5fc5feb (`python3
+scripts/core_minutes.py build/signoff/forvref/spec`), with the EA and the core extracted: each run
+uses one thread and writes its log as it goes, so the time from the log's creation to its last
+change is that run's time on one core. The planted fault cat_weights draws the EA again and reruns
+the codes bench at the three corners, cat_scale draws it again and reruns the model bench at tt,
+and ea_layout takes a few seconds of Magic and netgen; the faults took 209 s of that run, and the
+EA's and the core's DRC, extraction and LVS take about 35 s and 15 s.
 
-That `.ci/run` took 41.5 minutes on 8 cores on a clean clone with an empty HOME, past the 25
-minutes, and 286.4 core-minutes of benches: a machine with two cores would need about 145 minutes
-for the benches alone, past the 120 at which CI stops. The machine, not the benches, made it so. The
-benches and decks are those of the `.ci/run` at 057001a, whose every figure the 7bffee7 run repeats,
-and that run took 13.6 minutes and 83.2 core-minutes (trim 41.3, start 18.6, tc 5.9, loop 4.6, model
-4.6, the rest 8.2; longest run 50 s). The run at 2eca1a3, also with the same benches, took 31.6
-minutes and 219.3 core-minutes on the same later machine earlier that day, and on it a Python loop
-of 20 million steps took 6 to 8 s. The same benches less the model's run at ff_hot took 9.2 minutes
-and 62.4 core-minutes in the `.ci/run` at c25dc82; so the machine moves these times by a factor of
-three or more. The cut in run time that a slower machine needs is carried into the work on the drawn
-core. The model bench, which fitted the whole circuit at every code and temperature, took 8.3
-core-minutes at two corners at e8ce726 and 4.6 at three at 057001a.
+That `.ci/run` took 38 minutes on 8 cores up to the end of signoff/forvref.toml, on a clean clone
+with an empty HOME, past the 25 minutes, and a machine with two cores would need about 135 minutes
+for the benches alone, past the 120 at which CI stops. The trim bench's 80 codes decks, each nine
+wakes of the whole circuit at the project's reltol of 1e-4, take more than half of it. The same
+benches on the schematic core took 286.4 core-minutes and 41.5 minutes in the `.ci/run` at 7bffee7
+on this machine, and 83.2 core-minutes and 13.6 minutes in the `.ci/run` at 057001a on an earlier
+one, so this machine runs them about three times slower. Dropping the drawn core's 50 dummies from
+its simulated netlist took a fifth off every bench. KLU and a looser tolerance for the benches that
+only read VREF were tried and dropped, because each failed a run (Design failures, section Run
+time). The run time stays listed in signoff/pending.
 
 The benches built on benches/harness.spice feed the pins through 1 kohm and the supply through
 10 ohm and load VREF with 5 pF, the loop bench drives its pins and supply from ideal sources with the

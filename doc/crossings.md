@@ -4,9 +4,9 @@ The sign-off corners pair the slow process with the cold end at 1.5 V and the fa
 the hot end at 1.98 V. The specification's ranges allow the other pairings too, so each block's
 shortest bench was run once more at the crossings below, outside CI, with `make crossings`
 (configuration extra/crossings.toml). Every figure here comes from the extracted error amplifier
-with the other four blocks as schematics, from one run of `make crossings` on 2026-12-26 at commit
-b603277, with the CAT unit of 1.86 um. The start and wake waveforms come from `make waves` at the
-same commit.
+and the extracted core (its R1 strings joined and its dummies dropped) with the other three blocks
+as schematics, from one run of `make crossings` on 2026-12-26 at commit d3f3f43. The start and
+wake waveforms come from `make waves` at the same commit.
 
 | crossing | process | VDD | temperature | resistors and capacitors |
 |---|---|---|---|---|
@@ -28,12 +28,28 @@ that of the codes bench.
 
 | crossing | VREF (mV) | wake error (mV) | first wake (mV) | short PD (mV) | phase margin, PC off / on (deg) | DC loop gain (dB) | crossover (kHz) | smallest step (mV) | power-down (nA) |
 |---|---|---|---|---|---|---|---|---|---|
+| ss_low_cold | 595.5 to 604.5 | 0.467 | 0.510 | 0.473 | 79.1 / 78.6 | 70.0 | 68 to 93 | 1.26 | 0.88 |
+| ff_low_hot | 589.9 to 603.6 | 0.013 | 0.013 | 0.014 | 52.0 / 51.1 | 70.0 | 59 to 65 | 1.90 | 2.43 |
+| ff_high_cold | 593.0 to 604.0 | 0.001 | 0.001 | 0.001 | 71.4 / 69.8 | 73.1 | 95 to 117 | 1.52 | 0.94 |
+| ss_high_hot | 591.5 to 604.0 | 0.221 | 0.281 | 0.193 | 72.8 / 72.4 | 74.1 | 39 to 42 | 1.74 | 1.34 |
+| ff_passives_high | 590.3 to 604.1 | 0.042 | 0.088 | 0.211 | 79.4 / 79.9 | 73.0 | 37 to 43 | 1.92 | 2.53 |
+| ss_passives_low | 595.3 to 604.7 | 0.009 | 0.010 | 0.008 | 57.7 / 56.1 | 65.3 | 92 to 110 | 1.31 | 0.88 |
+
+With the core still a schematic (`make crossings` at b603277) the same benches read:
+
+| crossing | VREF (mV) | wake error (mV) | first wake (mV) | short PD (mV) | phase margin, PC off / on (deg) | DC loop gain (dB) | crossover (kHz) | smallest step (mV) | power-down (nA) |
+|---|---|---|---|---|---|---|---|---|---|
 | ss_low_cold | 595.5 to 604.5 | 0.457 | 0.499 | 0.451 | 80.2 / 79.5 | 70.8 | 83 to 93 | 1.26 | 0.86 |
 | ff_low_hot | 590.0 to 603.6 | 0.008 | 0.007 | 0.008 | 52.5 / 51.7 | 70.5 | 62 to 65 | 1.90 | 2.42 |
 | ff_high_cold | 593.1 to 604.1 | 0.001 | 0.001 | 0.001 | 71.7 / 70.6 | 73.7 | 108 to 115 | 1.52 | 0.93 |
 | ss_high_hot | 591.4 to 603.9 | 0.201 | 0.245 | 0.185 | 73.0 / 72.7 | 73.7 | 38 to 41 | 1.75 | 1.32 |
 | ff_passives_high | 590.3 to 604.1 | 0.050 | 0.097 | 0.201 | 81.0 / 80.4 | 73.6 | 41 to 43 | 1.92 | 2.52 |
 | ss_passives_low | 595.2 to 604.6 | 0.008 | 0.009 | 0.006 | 57.9 / 56.8 | 65.6 | 109 to 114 | 1.31 | 0.87 |
+
+The drawn core adds at most 0.020 mV to a wake error, 0.036 mV to a first wake's and 0.022 mV to
+a short power-down's (all at the slow crossings; at ff_passives_high the wakes lose about
+0.01 mV), moves VREF by 0.1 mV and a phase margin by 1.6 degrees at most, and lowers the smallest
+crossover at ss_low_cold from 83 to 68 kHz, at code 100, where the margin is 83.6 degrees.
 
 Every crossing starts, regulates, trims monotonically and meets the limits that the specification
 sets at its own corners, and our own first-wake and short power-down rows. The two misses of the

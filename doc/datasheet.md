@@ -426,8 +426,10 @@ wake). The wiring capacitance that the layout adds on the EA's first stage costs
 margin, as "forvref at the crossings" (section Results) describes, but every crossing now meets the
 limits that the specification sets at its own corners.
 
-The core, start-up, power-down network and filter are not drawn yet, so their figures carry
-estimated wire loads. Magic's extraction puts 2.25 pF between OUT and comp for the metal 4 over
+The figures in this datasheet come from the runs its table names, with the EA extracted and the
+core still a schematic. The core has since been drawn, and the README (section Results) gives
+every row on both extractions beside these figures. The start-up, power-down network and filter
+are not drawn yet, so their figures carry estimated wire loads. Magic's extraction puts 2.25 pF between OUT and comp for the metal 4 over
 the EA's MIM units, which most likely counts that capacitance twice and adds about 4 % to the
 Miller capacitance in every figure here.
 

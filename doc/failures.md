@@ -495,7 +495,14 @@ attempt below was timed on copies of one bench's decks, beside the same other lo
   95 s. With mismatch the samples change, because the dummies no longer take their draws from the
   random sequence, so the 40 samples are a different set of dies.
 
-RUN_TIME_RESULT
+With KLU and the looser tolerance both gone and the dummies dropped, the `.ci/run` at 5fc5feb
+took 38 minutes up to the end of signoff/forvref.toml and 267.2 core-minutes of benches, of which
+the trim bench took 158.7 (120 runs, the longest 132 s) and the start bench 39.1. Each of the 80
+codes decks of the trim bench wakes the part nine times, and about a quarter of its time steps
+fall in the first 0.5 us after each power-down edge (the failed KLU run named the drain of the
+EA's KICKB switch between comp and the load node there). That is the circuit's own event, and the
+trim procedure fixes the wakes, so the run stays past 25 minutes on this machine and is listed in
+signoff/pending.
 
 ## Open
 
