@@ -303,7 +303,9 @@ on this machine, and 83.2 core-minutes and 13.6 minutes in the `.ci/run` at 0570
 one, so this machine runs them about three times slower. Dropping the drawn core's 50 dummies from
 its simulated netlist took a fifth off every bench. KLU and a looser tolerance for the benches that
 only read VREF were tried and dropped, because each failed a run (Design failures, section Run
-time). The run time stays listed in signoff/pending.
+time). The run time stays listed in signoff/pending. The whole `.ci/run` at 37fb2db, with the same
+figures and 257.0 core-minutes, took 37.7 minutes and ended with signoff/forvref.toml OPEN on the
+listed goal and the core's and the EA's configurations at SIGNOFF PASS.
 
 The benches built on benches/harness.spice feed the pins through 1 kohm and the supply through
 10 ohm and load VREF with 5 pF, the loop bench drives its pins and supply from ideal sources with the
