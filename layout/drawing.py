@@ -152,6 +152,26 @@ class Layout:
         self.rect(MCON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
         self.rect(MET1, x - 0.16, y - 0.16, x + 0.16, y + 0.16)
 
+    def drops(self, drops, channels):
+        """Join each terminal (net, x0, x1, edge, side, channel below) to its track.
+
+        A terminal on the lower edge drops to the channel below its row and a gate rises to
+        the one above. Returns the span of every track as {(channel, side, net): (lo, hi)}.
+        """
+        spans = {}
+        for net, x0, x1, edge, side, below in drops:
+            channel = below if side == "down" else below + 1
+            track_y = channels[channel][(side, net)]
+            if side == "down":
+                self.rect(MET1, x0, edge + 0.1, x1, track_y - PAD / 2)
+            else:
+                self.rect(MET1, x0, edge - 0.1, x1, track_y + PAD / 2)
+            xc = (x0 + x1) / 2
+            self.via1(xc, track_y)
+            lo, hi = spans.get((channel, side, net), (xc, xc))
+            spans[(channel, side, net)] = (min(lo, xc), max(hi, xc))
+        return spans
+
     def place(self, cell, x, y, rotation=0):
         self.cell.add(gdstk.Reference(cell, (snap(x), snap(y)), rotation=rotation))
 

@@ -430,18 +430,7 @@ def build(out, workdir):
         y += GROUP_GAP
 
     # drops from each terminal to its track in the channel below or above
-    spans = {}
-    for net, x0, x1, edge, side, below in drops:
-        channel = below if side == "down" else below + 1
-        track_y = channels[channel][(side, net)]
-        if side == "down":
-            lay.rect(MET1, x0, edge + 0.1, x1, track_y - PAD / 2)
-        else:
-            lay.rect(MET1, x0, edge - 0.1, x1, track_y + PAD / 2)
-        xc = (x0 + x1) / 2
-        lay.via1(xc, track_y)
-        lo, hi = spans.get((channel, side, net), (xc, xc))
-        spans[(channel, side, net)] = (min(lo, xc), max(hi, xc))
+    spans = lay.drops(drops, channels)
     rows_y = {key: channels[key[0]][(key[1], key[2])] for key in spans}
     for index, (net, track_y, reach) in enumerate(block_tracks):
         spans[("block", index, net)] = (reach, reach)

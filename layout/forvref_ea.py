@@ -186,7 +186,7 @@ def build(out, workdir):
                 ox, oy = x - bx0, y - by0
                 lay.place(top, ox, oy, rotation=(math.pi / 2 if rotated else 0))
                 for net, (t0, t1, edge, side) in pins:
-                    drops.append((name, net, ox + t0, ox + t1, oy + edge, side, len(channels) - 1))
+                    drops.append((net, ox + t0, ox + t1, oy + edge, side, len(channels) - 1))
                 x += bx1 - bx0 + DEVICE_GAP
             height = max(b[3] - b[1] for _, _, _, b, _ in items)
             extents.append((-width / 2, y, width / 2, y + height))
@@ -198,18 +198,7 @@ def build(out, workdir):
         y += 2.0
 
     # drops from each terminal to its track in the channel below or above
-    spans = {}
-    for name, net, x0, x1, edge, side, below in drops:
-        channel = below if side == "down" else below + 1
-        track_y = channels[channel][(side, net)]
-        if side == "down":
-            lay.rect(MET1, x0, edge + 0.1, x1, track_y - PAD / 2)
-        else:
-            lay.rect(MET1, x0, edge - 0.1, x1, track_y + PAD / 2)
-        xc = (x0 + x1) / 2
-        lay.via1(xc, track_y)
-        lo, hi = spans.get((channel, side, net), (xc, xc))
-        spans[(channel, side, net)] = (min(lo, xc), max(hi, xc))
+    spans = lay.drops(drops, channels)
 
     # guard rings, each tied to its rail through a bus of its first channel
     for well, x0, y0, x1, y1, first, strips in rings:
