@@ -3,9 +3,9 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CODES_LOG := build/signoff/forvref.sim.codes/spec/codes/tt/run.log
-CROSSING_BENCHES := function wake first_wake short_pd loop codes pd
+CROSSING_BENCHES := function wake first_wake short_pd wake_tc first_wake_tc short_pd_tc loop codes pd
 
-.PHONY: all test pytest layout layout-plot signoff tables crossings tc-fine filter-tau waves plots model-records noise-breakdown mismatch clean
+.PHONY: all test pytest layout layout-plot signoff tables crossings tc-fine filter-tau waves trim-check cpu-minutes plots model-records noise-breakdown mismatch clean
 
 # whole circuit at tt: a supply ramp, a power-down and wake per code, the trim table
 all: layout
@@ -50,14 +50,27 @@ tc-fine: layout
 	mkdir -p build/tc_fine
 	signoff sim extra/tc_fine.toml tc | tee build/tc_fine/tc.log
 
-# the output filter's time constant at ss_cold, without and with the poly body's TC
+# the output filter's time constant at the three corners, without and with the poly body's TC
 filter-tau:
-	signoff sim extra/filter_tau.toml filter_tau --corner ss_cold
+	signoff sim extra/filter_tau.toml filter_tau
 
+# both views: as ngspice runs the kit, and with every poly body's TC put back
+WAVES_TC := build/signoff/waves.sim.waves_tc/spec/waves_tc
 waves: layout
 	signoff sim extra/waves.toml waves
+	signoff sim extra/waves.toml waves_tc
 	$(PYTHON) scripts/plot_waves.py --code 0 --out build/waves/code_000.png
 	$(PYTHON) scripts/plot_waves.py --code 7 --out build/waves/code_111.png
+	$(PYTHON) scripts/plot_waves.py $(WAVES_TC) --code 0 --out build/waves/code_000_tc.png
+	$(PYTHON) scripts/plot_waves.py $(WAVES_TC) --code 7 --out build/waves/code_111_tc.png
+
+# the trim bench's operating-point readings against every code read after its own wake,
+# on CI's dies at tt and ss_cold
+trim-check: layout
+	signoff sim extra/trim_check.toml trim | tee build/trim_check_operating.log
+	signoff sim extra/trim_check.toml trim_woken | tee build/trim_check_woken.log
+	$(PYTHON) scripts/trim_check.py build/signoff/trim_check.sim.trim/spec/trim \
+		build/signoff/trim_check.sim.trim_woken/spec/trim_woken
 
 # datasheet plots in doc/, outside CI; the wake and loop scripts rerun copies of their decks
 PLOT_CORNERS := tt,ss_cold,ff_hot
@@ -81,6 +94,10 @@ model-records:
 # the output noise by block and device group, from the last `make signoff`'s noise and model runs
 noise-breakdown:
 	$(PYTHON) scripts/noise_breakdown.py build/signoff/forvref/spec --corners tt,ss_cold,ff_hot
+
+# CPU-minutes of each bench of the sign-off configuration, one bench at a time
+cpu-minutes: layout
+	$(PYTHON) scripts/cpu_minutes.py signoff/forvref.toml | tee build/cpu_minutes.md
 
 SAMPLES ?= 40
 mismatch:

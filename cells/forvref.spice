@@ -3,7 +3,7 @@
 xcore VDD VSS VG VA VB VRO IB PC PCB VREF forvref_core
 xea VDD VSS VB VA VG IB T0 T1 T2 PD PDB KICKB forvref_ea
 xstart VDD VSS VG PDB KICKB forvref_start
-xpd VDD VSS PD PDB PC PCB VG VA VB VRO VREF forvref_pd
+xpd VDD VSS PD PDB PC PCB VG VA VB VRO VREF KICKB forvref_pd
 xfilt VSS VRO VREF forvref_filt
 
 * estimated wire loads

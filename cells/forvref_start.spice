@@ -37,6 +37,17 @@ XMS2B SENSE VG sense_1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=16 as=0.58 ad=0.58 
 * unit's working current over process, supply and temperature.
 XMN2 SENSE BIAS DEGEN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XRS DEGEN VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=270
+
+* raised threshold in the release hold
+* RSP joins RS while the hold runs, so the top-up below keeps the current at 1.5
+* times the release threshold, 0.8 to 1.15 of the working current. From 0.55 to
+* 0.77 the amplifier took over 70 to 150 mV above its working VG, and that step
+* rang for 10 us at ss and -20 C. RSP is one instance beside RS, not a segment in
+* series with it, because a string of two that carries nothing in power-down can
+* land in a false state of the poly model.
+XRSP DEGEN par VSS sky130_fd_pr__res_xhigh_po w=0.35 l=540
+XMSA par ARMB par_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMSB par_1 HOLDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 * hysteresis
 * About a tenth of the sense current is added once SENSE has tripped (11 to 15 %).
 XMHA hys_1 VG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 as=0.12 ad=0.12 ps=1.42 pd=1.42
@@ -100,7 +111,7 @@ XMKD top_1 HOLDB top_2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 as=0.12 ad=0.1
 XMKF top_2 ARMB kick VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * release hold
-* KICKB rises 2.0 to 3.6 us after the release (ff_hot, tt, ss_cold), so that VA,
+* KICKB rises 1.4 to 2.9 us after the release (ff_hot, tt, ss_cold), so that VA,
 * whose node carries the amplifier's 6 pF input, has charged to where the
 * amplifier's pair is biased before the amplifier is let go. A 1 us hold let the
 * first wake after a power-up in power-down at ss, 1.8 V and 27 C release into a
@@ -108,7 +119,7 @@ XMKF top_2 ARMB kick VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 as=0.12 ad=0.12 
 XMDP1 hold_1 ARM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XMDP2 HOLD ARM hold_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XMDN HOLD ARM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XCD VSS HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=16 as=3.48 ad=3.48 ps=24.58 pd=24.58
+XCD VSS HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMHP HOLDB HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 XMHN HOLDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 

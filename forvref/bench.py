@@ -23,8 +23,11 @@ def environment(*names):
     return values
 
 
-def compose(template, root, header, netlist, params=None, temp=None):
-    """Return a deck made from a bench template with the kit header and the cells."""
+def compose(template, root, header, netlist, params=None, temp=None, extra=()):
+    """Return a deck made from a bench template with the kit header and the cells.
+
+    Parameters, the temperature and any further netlist lines go just before the control block.
+    """
     lines = pathlib.Path(template).read_text().splitlines()
     if not lines or lines[-1].strip().lower() != ".end":
         raise BenchError(f"{template} does not end with .end")
@@ -39,6 +42,7 @@ def compose(template, root, header, netlist, params=None, temp=None):
     overrides = [f".param {name}={value}" for name, value in (params or {}).items()]
     if temp is not None:
         overrides.append(f".temp {temp}")
+    overrides += list(extra)
     return "\n".join(deck + body[:control] + overrides + body[control:] + [".end"]) + "\n"
 
 

@@ -3,6 +3,10 @@
 import re
 
 MODEL = "sky130_fd_pr__res_xhigh_po"
+# the kit's fixed-width subcircuits, as Magic names bodies of 0.35 or 1.41 um
+FIXED_WIDTH = re.compile(r"^sky130_fd_pr__res_xhigh_po_(\d+)p(\d+)$")
+# any poly resistor body of the kit
+POLY = re.compile(r"^sky130_fd_pr__res_\w*_po\w*$")
 SHEET = "sw_sky130_fd_pr__res_xhigh_po_rs"
 PARAM = re.compile(r"^([a-z]+)\s*=\s*(\S+)$", re.IGNORECASE)
 # length lost at the contacts, from the kit's model card
@@ -33,13 +37,25 @@ def _joined(text):
     return lines
 
 
+def _poly(line):
+    """True for an instance line of any of the kit's poly resistor bodies."""
+    tokens = line.split()
+    return bool(tokens) and tokens[0].lower().startswith("x") and any(POLY.match(t.lower()) for t in tokens[1:])
+
+
 def _resistor(line):
-    """Return (name, r0, r1, width, length) for a res_xhigh_po instance line, else None."""
+    """Return (name, r0, r1, width, length) for a res_xhigh_po instance line, else None.
+
+    The fixed-width subcircuits take their width from the name, as the kit's own do.
+    """
     tokens = line.split()
     lowered = [token.lower() for token in tokens]
-    if not tokens or not lowered[0].startswith("x") or MODEL not in lowered:
+    if not tokens or not lowered[0].startswith("x"):
         return None
-    if lowered.index(MODEL) != 4:
+    models = [i for i, token in enumerate(lowered) if token == MODEL or FIXED_WIDTH.match(token)]
+    if not models:
+        return None
+    if models != [4]:
         raise NetlistError(f"expected three terminals before the model: {line}")
     params = {}
     for token in tokens[5:]:
@@ -49,11 +65,25 @@ def _resistor(line):
         params[match.group(1).lower()] = match.group(2)
     if params.get("mult", "1") not in ("1", "1.0"):
         raise NetlistError(f"mult is not supported: {line}")
+    fixed = FIXED_WIDTH.match(lowered[4])
+    if fixed:
+        if "w" in params:
+            raise NetlistError(f"a fixed-width body takes no w: {line}")
+        params["w"] = f"{fixed.group(1)}.{fixed.group(2)}"
     try:
         width, length = float(params["w"]), float(params["l"])
     except (KeyError, ValueError):
         raise NetlistError(f"needs numeric w and l: {line}") from None
     return tokens[0], tokens[1], tokens[2], width, length
+
+
+def _check_all_edited(lines, edited, what):
+    """Fail on any poly body that an edit of every res_xhigh_po did not reach."""
+    bodies = [line for line in lines if _poly(line)]
+    if len(bodies) != edited:
+        names = [line.split()[0] for line in bodies if not _resistor(line)]
+        raise NetlistError(f"{what} reached {edited} of {len(bodies)} poly resistor bodies; "
+                           f"not edited: {', '.join(names)}")
 
 
 def inject_noise(text):
@@ -62,9 +92,10 @@ def inject_noise(text):
     Each source is the noise current of a plain resistor of the same value, shorted by a
     zero-volt source and copied across the kit resistor by a unity CCCS. It carries no DC.
     """
+    lines = _joined(text)
     out = []
     count = 0
-    for line in _joined(text):
+    for line in lines:
         out.append(line)
         found = _resistor(line)
         if not found:
@@ -75,6 +106,7 @@ def inject_noise(text):
         out.append(f"rnoise_{tag} noise_{tag} 0 {resistance(width, length)}")
         out.append(f"fnoise_{tag} {first} {second} vnoise_{tag} 1")
         count += 1
+    _check_all_edited(lines, count, "the 4kT/R sources")
     return "\n".join(out) + "\n", count
 
 
@@ -84,9 +116,10 @@ def scale_bodies(text, factor):
     The body is proportional to the drawn length less the contact loss, so the length is
     rewritten as an expression. Heads and the small change of parasitic capacitance are left as they are.
     """
+    lines = _joined(text)
     out = []
     count = 0
-    for line in _joined(text):
+    for line in lines:
         found = _resistor(line)
         if found:
             length = found[4]
@@ -94,6 +127,7 @@ def scale_bodies(text, factor):
             line = re.sub(r"\bl\s*=\s*\S+", scaled, line, count=1, flags=re.IGNORECASE)
             count += 1
         out.append(line)
+    _check_all_edited(lines, count, "the body scaling")
     return "\n".join(out) + "\n", count
 
 

@@ -55,3 +55,11 @@ def test_compose_rejects_deck_without_end(tmp_path):
     template.write_text("title line\nv1 a 0 1\n")
     with pytest.raises(BenchError, match=".end"):
         compose(template, tmp_path, "/h", "/n")
+
+
+def test_compose_places_extra_lines_before_control(tmp_path):
+    template = tmp_path / "bench.sp"
+    template.write_text("title line\nv1 a 0 {vdd}\n.control\nop\n.endc\n.end\n")
+    deck = compose(template, tmp_path, "/h.spice", "/n.spice", {"vdd": 1.8}, None, [".nodeset v(a)=1"]).splitlines()
+    assert deck.count("title line") == 1
+    assert deck.index(".param vdd=1.8") < deck.index(".nodeset v(a)=1") < deck.index(".control")

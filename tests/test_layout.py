@@ -13,7 +13,7 @@ spec.loader.exec_module(layout)
 def test_every_device_is_drawn_once():
     devices = layout.read_schematic(layout.SCHEMATIC)
     groups, caps = layout.expand(devices)
-    assert len(caps) == 28
+    assert len(caps) == 24
     fingers = [slot for rows in groups.values() for row in rows for slot in row if slot[0]]
     main = [slot for slot in fingers if slot[0] == "xinn"]
     assert len(main) == layout.MAIN_FINGERS

@@ -82,3 +82,42 @@ C1 A B 1p
 def test_subcircuits_garbled_parameter():
     with pytest.raises(NetlistError, match="cannot read parameter"):
         subcircuits(".subckt cell A\nX1 A A A A sky130_fd_pr__nfet_01v8 w=2 l=\n.ends\n")
+
+
+# Magic writes a 0.35 um or 1.41 um body as the kit's fixed-width subcircuit.
+FIXED = """.subckt demo a b VSS
+xr1 a mid VSS sky130_fd_pr__res_xhigh_po w=1.41 l=35
+X3 mid b VSS sky130_fd_pr__res_xhigh_po_0p35 l=499.79
+X4 b VSS VSS sky130_fd_pr__res_xhigh_po_1p41 l=27
+.ends
+"""
+
+
+def test_fixed_width_bodies_scale():
+    text, count = scale_bodies(FIXED, "restc")
+    assert count == 3
+    lines = text.splitlines()
+    assert "X3 mid b VSS sky130_fd_pr__res_xhigh_po_0p35 l={499.7308*restc+0.0592}" in lines
+    assert "X4 b VSS VSS sky130_fd_pr__res_xhigh_po_1p41 l={26.9408*restc+0.0592}" in lines
+
+
+def test_fixed_width_bodies_get_their_noise():
+    text, count = inject_noise(FIXED)
+    assert count == 3
+    lines = text.splitlines()
+    wide = next(line for line in lines if line.startswith("rnoise_x4 "))
+    narrow = next(line for line in lines if line.startswith("rnoise_x3 "))
+    assert wide.split(None, 3)[3] == resistance(1.41, 27)
+    assert narrow.split(None, 3)[3] == resistance(0.35, 499.79)
+
+
+def test_fixed_width_body_with_a_width_raises():
+    with pytest.raises(NetlistError, match="takes no w"):
+        scale_bodies("X3 a b VSS sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=20\n", "restc")
+
+
+@pytest.mark.parametrize("edit", [lambda text: scale_bodies(text, "restc"), inject_noise])
+def test_a_body_that_no_edit_reaches_fails(edit):
+    text = FIXED.replace(".ends", "X5 b VSS VSS sky130_fd_pr__res_high_po_0p35 l=10\n.ends")
+    with pytest.raises(NetlistError, match="reached 3 of 4 poly resistor bodies; not edited: X5"):
+        edit(text)

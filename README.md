@@ -17,7 +17,8 @@ and a power-down pin parks every node and precharges the output on wake.
         │ KICKB                             forvref_filt  C_F
         └──────> VG <── forvref_ea (CAT pair, PMOS mirror, CS stage, Miller C + nulling R)
                             T2 T1 T0 select the adjustment units on the VA input
-  PD ──> forvref_pd: PDB, the precharge window PC, parks on VG, VA, VB, VRO and VREF
+  PD ──> forvref_pd: PDB, parks on VG, VA, VB, VRO and VREF, and the precharge window PC,
+                     which ends a fixed time after KICKB rises
 ```
 
 The mirror is built of lvt units, each two W = 2 um, L = 16 um devices in series, so that MP_A and
@@ -25,6 +26,9 @@ MP_B hold 384 um^2 and MP_O 448 um^2 for matching. R1A is 4.5 % above R1B, so th
 working current VA sits above VB and the amplifier itself drives toward more current. The start-up
 pulls VG down while it holds the amplifier's output stage through KICKB, releases once a copy of
 the mirror current passes a VBE/R threshold, and stays released until PD rises or VDD falls.
+During the hold that follows the release its top-up brings the current to 1.5 times that
+threshold, close to the working current, so that the amplifier takes over with VG near its final
+level. The precharge window then stays open for 6 to 8 us after KICKB rises.
 
 ## Pins
 

@@ -353,6 +353,58 @@ The DC rejection at ss_cold falls with the second stage's current too (50.1, 47.
 which we have not explained yet. The noise stretch row also moved, from 125.1 to 140.5 uVrms at
 ff_hot, where the new compensation leaves 61 degrees of margin instead of 88.
 
+## Fourth design: the wake with the resistors' TC
+
+ngspice leaves out the res_xhigh_po body's TC, and with every body scaled by the kit's tc1 and
+tc2 (1.123 at -20 C on high passives) the first wake at ss_cold read 1.04 to 1.07 mV 30 us after
+PD fell, against 0.50 to 0.51 mV as ngspice runs the kit (first_wake deck at f98a734). A study
+deck outside the project, with the first and a later wake and the nodes of the amplifier and the
+start-up saved, separated the causes at ss_cold, code 100:
+
+- The start-up released 4.5 us after PD fell, but KICKB rose only at 9.4 us, because the hold's
+  long pfets charge their capacitor slowly at 1.5 V and -20 C (4.4 us against 2 us at ff_hot).
+- The top-up kept the current at the release threshold through the hold, so the amplifier took
+  over with VG 70 mV above its working level (150 mV at ff_hot).
+- The loop then rang at about 330 kHz for 10 us. Its phase margin reads 79 degrees, but above the
+  crossover the nulling zero holds the loop gain flat at -3 to -6 dB while the phase falls through
+  -180 degrees near 300 kHz, so the gain margin is only 4 to 6 dB and the sensitivity peaks at 2.5
+  to 2.9 there.
+- After the ringing, the Miller charge settled through the nulling resistor with about 4.5 us.
+  VG was then within 0.1 mV of its working level, but VREF moves 2.7 mV per mV of VG, so VRO and
+  VREF followed that tail. The filter's own time constant with R3 is 3.8 us there (a 20 nA step
+  into VREF), so the tail beyond R3 (C_F + 5 pF) was the loop's, not the output node's.
+
+Each attempt below was run with that deck on copies of the cells (the EA as a schematic), at
+ss_cold in both views and at the crossings where the attempt could hurt, first wake, code 100:
+
+1. The precharge window timed from KICKB instead of PD, and C_F cut from 8 to 2 pF: 0.76 mV with
+   the TC (0.30 mV without). The window no longer ended during the ringing, but the ringing and
+   the tail were still there.
+2. As 1, with the hold's capacitor halved (KICKB at 7.1 us): 0.49 mV with the TC.
+3. The amplifier's tail at 3 uA, the Miller capacitor at 21 units and the drive widened to keep
+   stage1 at the load's level: 0.12 mV with the TC at ss_cold, but 0.47 to 0.67 mV on the ff process
+   at 1.98 V and 85 C with high passives, where the first stage, at 3 uA, could not pull stage1 up
+   while VA sat at 0.42 V in the hold and VG crept down over 20 us. The same with the nulling
+   resistor shortened to l = 35 um read 0.21 mV there but left 41.6 degrees of margin on the ff
+   process at 1.5 V and 85 C, and shorter still (l = 12 to 30 um) it fell to 10 to 50 degrees.
+4. The original amplifier with the release threshold raised by a half during the hold (a second
+   resistor beside RS, switched in by ARMB and HOLDB), so that the top-up brings the current to 0.8
+   to 1.15 of its working value before KICKB: 0.30 mV with the TC, VG now within 20 mV at the
+   hand-over, but the ringing and the tail remained.
+5. Kept: 4 with the Miller capacitor at 24 units (45 pF), the nulling resistor lengthened from 41
+   to 43 um to keep 59 degrees of margin at ff_hot, the hold at two thirds (KICKB 7.7 us after PD at
+   ss_cold with the TC), the window timed from KICKB (8 us from it) and C_F at 4 pF. On the extracted
+   EA (first_wake_tc and wake_tc benches) the first wake at ss_cold reads 0.25 to 0.26 mV with the
+   TC and 0.08 mV without, a later wake 0.21 and 0.07 mV. With 41 um the wakes read 0.20 and 0.17
+   mV with the TC but the margin at ff_hot fell to 55.8 degrees with PC on.
+
+The 2 pF filter of attempt 1 gave the shortest tail, but it raises the output noise, so 4 pF
+(2.0 us at tt with R3) was kept. The noise bench then reads 120.0 to 144.2 uVrms against 112.6 to
+140.2 before. A window of 6, 8 or 10 us after KICKB moved the first wake at ss_cold by at most
+0.03 mV, and the precharge's landing no longer matters: over 16 study dies with mismatch at ss_cold
+with the TC, VREF sits +3.8 mV (sigma 1.8 mV) from its final value when PC ends at 15.7 us, and that
+decays below 0.03 mV by 30 us with the 2.5 us filter, while the loop's tail leaves 0.21 to 0.30 mV.
+
 ## Layout: error amplifier
 
 The checks below are those of `signoff run signoff/forvref_ea.toml` (Magic's and KLayout's DRC,
