@@ -100,10 +100,10 @@ xtie_n stage1 KICK load VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps
 
 * compensation
 * Cc about 45 pF (24 units) with gm1 of 48 uS and the core's gain of 0.4 puts
-* the crossover near 60 to 140 kHz, below the core's own phase lag at VB. The
-* loop's gain margin is only 4 to 6 dB, so it rings after a wake; 28 units rang
-* less but left a slow tail, from the Miller charge settling through the nulling
-* resistor, that held VREF 0.3 mV off 30 us after a wake at ss and -20 C.
+* the crossover near 60 to 140 kHz, below the core's own phase lag at VB. With 28
+* units the Miller charge settled through the nulling resistor for 10 us after a
+* wake at ss and -20 C, and VREF, which moves 2.7 mV per mV of VG, was still
+* 0.3 mV off 30 us after it with the poly TC put back.
 * The nulling resistor is about 2/gm2, so its zero sits below the crossover and
 * lifts the phase lost to the output pole (gm2 over 9 pF on VG). Poly alone runs
 * against 1/gm2 over the corners, so part of it is a triode switch on the stage1
@@ -115,6 +115,7 @@ xtie_n stage1 KICK load VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps
 * the Miller path in large steps.
 xnull_mos stage1 VDD null VSS sky130_fd_pr__nfet_01v8 w=6.7 l=2 as=1.94 ad=1.94 ps=14.0 pd=14.0
 xnull_pmos stage1 VSS null VDD sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* 43 rather than 41 um holds 59 degrees at ff_hot with the 24 units
 xnull_poly null comp VSS sky130_fd_pr__res_xhigh_po w=1 l=43
 xcomp1 comp OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcomp2 comp OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30

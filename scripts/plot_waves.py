@@ -45,12 +45,14 @@ def starts(wave, first):
     A kick is a stretch with ARM set and PDB high, and a top-up one in the release hold after a
     kick (ARM clear, SN and HOLDB high). VREF has settled once it stays within 1 % of its value
     at the end of the run, 60 us after the later wake."""
-    level = wave["vdd"][-1] / 2
     final = wave["vref"][-1]
     rows = []
     for name, begin, end in EVENTS[first]:
         inside = (wave["time"] >= begin) & (wave["time"] <= end)
         time, vref = wave["time"][inside], wave["vref"][inside]
+        # Each logic net is read against half the supply at that instant: during a ramp ARM sits
+        # near half the final supply while it is still high against the supply of the moment.
+        level = wave["vdd"][inside] / 2
         high = {net: wave[net][inside] > level for net in ("kickb", "pdb", "arm", "sn", "holdb")}
         kick = high["pdb"] & high["arm"]
         top_up = high["pdb"] & ~high["arm"] & high["sn"] & high["holdb"] & numpy.maximum.accumulate(kick)

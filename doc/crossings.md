@@ -5,8 +5,10 @@ the hot end at 1.98 V. The specification's ranges allow the other pairings too, 
 shortest bench was run once more at the crossings below, outside CI, with `make crossings`
 (configuration extra/crossings.toml). Every figure here comes from the extracted error amplifier
 and the extracted core (its R1 strings joined and its dummies dropped) with the other three blocks
-as schematics, from one run of `make crossings` on 2026-12-26 at commit d3f3f43. The start and
-wake waveforms come from `make waves` at the same commit.
+as schematics, from one run of `make crossings` on 2026-12-26 on the circuit of commit bcb200d. The
+start and wake waveforms come from `make waves` on the same circuit. Each wake is read in two
+views: as ngspice runs the kit, and with every res_xhigh_po body scaled by the kit's tc1 and tc2
+at the crossing's temperature (the TC view), which ngspice leaves out.
 
 | crossing | process | VDD | temperature | resistors and capacitors |
 |---|---|---|---|---|
@@ -22,9 +24,29 @@ wake waveforms come from `make waves` at the same commit.
 VREF is read 100 us after supply ramps of 1 and 100 us at codes 000, 100 and 111 (function bench).
 The wake errors are the largest from 30 us after PD falls, at the same codes: after a 40 us
 power-down of a running part (wake bench, to 200 us), after the first wake from a power-up in
-power-down (first_wake bench, to 200 us) and after PD pulses of 40 ns and 1 us (short_pd bench, to about
-160 us). The loop figures are over the same codes, with PC off and held on, and the smallest step is
-that of the codes bench.
+power-down (first_wake bench, to 200 us) and after PD pulses of 40 ns and 1 us (short_pd bench, to
+about 160 us), each in both views (the wake_tc, first_wake_tc and short_pd_tc benches). The loop
+figures are over the same codes, with PC off and held on, and the smallest step is that of the
+codes bench.
+
+| crossing | VREF (mV) | wake error, plain / TC (mV) | first wake, plain / TC (mV) | short PD, plain / TC (mV) | phase margin, PC off / on (deg) | DC loop gain (dB) | crossover (kHz) | smallest step (mV) | power-down (nA) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_low_cold | 595.5 to 604.5 | 0.102 / 0.215 | 0.119 / 0.261 | 0.082 / 0.173 | 68.9 / 69.5 | 70.3 | 96 to 132 | 1.26 | 0.88 |
+| ff_low_hot | 589.9 to 603.6 | 0.003 / 0.003 | 0.003 / 0.003 | 0.003 / 0.003 | 51.7 / 50.6 | 70.5 | 73 to 76 | 1.90 | 2.43 |
+| ff_high_cold | 593.0 to 604.0 | 0.001 / 0.001 | 0.001 / 0.001 | 0.001 / 0.001 | 66.6 / 65.8 | 73.1 | 117 to 149 | 1.52 | 0.95 |
+| ss_high_hot | 591.5 to 604.0 | 0.020 / 0.002 | 0.033 / 0.003 | 0.047 / 0.004 | 73.7 / 72.8 | 74.3 | 49 to 51 | 1.74 | 1.35 |
+| ff_passives_high | 590.3 to 604.1 | 0.029 / 0.003 | 0.042 / 0.002 | 0.087 / 0.008 | 80.4 / 79.8 | 73.5 | 48 to 52 | 1.93 | 2.54 |
+| ss_passives_low | 595.3 to 604.7 | 0.003 / 0.003 | 0.003 / 0.004 | 0.002 / 0.002 | 52.5 / 50.6 | 64.9 | 117 to 140 | 1.31 | 0.88 |
+
+Every crossing starts, regulates, trims monotonically and meets the limits that the specification
+sets at its own corners, and our own wake rows in both views. The largest wake error is at the slow
+cold crossing (the ss_cold corner) in the TC view, 0.26 mV for the first wake, where the raised
+bodies slow the loop and the filter. At 85 C the TC view lowers the bodies and every wake reads
+within 0.01 mV. The lowest margins are on the fast process at 1.5 V and 85 C and on the slow process
+with low passives, 50.6 degrees with PC held on.
+
+The design before this one (circuit of f98a734, `make crossings` at d3f3f43, ngspice's view only)
+read:
 
 | crossing | VREF (mV) | wake error (mV) | first wake (mV) | short PD (mV) | phase margin, PC off / on (deg) | DC loop gain (dB) | crossover (kHz) | smallest step (mV) | power-down (nA) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -35,97 +57,60 @@ that of the codes bench.
 | ff_passives_high | 590.3 to 604.1 | 0.042 | 0.088 | 0.211 | 79.4 / 79.9 | 73.0 | 37 to 43 | 1.92 | 2.53 |
 | ss_passives_low | 595.3 to 604.7 | 0.009 | 0.010 | 0.008 | 57.7 / 56.1 | 65.3 | 92 to 110 | 1.31 | 0.88 |
 
-With the core still a schematic (`make crossings` at b603277) the same benches read:
-
-| crossing | VREF (mV) | wake error (mV) | first wake (mV) | short PD (mV) | phase margin, PC off / on (deg) | DC loop gain (dB) | crossover (kHz) | smallest step (mV) | power-down (nA) |
-|---|---|---|---|---|---|---|---|---|---|
-| ss_low_cold | 595.5 to 604.5 | 0.457 | 0.499 | 0.451 | 80.2 / 79.5 | 70.8 | 83 to 93 | 1.26 | 0.86 |
-| ff_low_hot | 590.0 to 603.6 | 0.008 | 0.007 | 0.008 | 52.5 / 51.7 | 70.5 | 62 to 65 | 1.90 | 2.42 |
-| ff_high_cold | 593.1 to 604.1 | 0.001 | 0.001 | 0.001 | 71.7 / 70.6 | 73.7 | 108 to 115 | 1.52 | 0.93 |
-| ss_high_hot | 591.4 to 603.9 | 0.201 | 0.245 | 0.185 | 73.0 / 72.7 | 73.7 | 38 to 41 | 1.75 | 1.32 |
-| ff_passives_high | 590.3 to 604.1 | 0.050 | 0.097 | 0.201 | 81.0 / 80.4 | 73.6 | 41 to 43 | 1.92 | 2.52 |
-| ss_passives_low | 595.2 to 604.6 | 0.008 | 0.009 | 0.006 | 57.9 / 56.8 | 65.6 | 109 to 114 | 1.31 | 0.87 |
-
-The drawn core adds at most 0.020 mV to a wake error, 0.036 mV to a first wake's and 0.022 mV to
-a short power-down's (all at the slow crossings; at ff_passives_high the wakes lose about
-0.01 mV), moves VREF by 0.1 mV and a phase margin by 1.6 degrees at most, and lowers the smallest
-crossover at ss_low_cold from 83 to 68 kHz, at code 100, where the margin is 83.6 degrees.
-
-Every crossing starts, regulates, trims monotonically and meets the limits that the specification
-sets at its own corners, and our own first-wake and short power-down rows. The two misses of the
-earlier design are closed. On the fast process with high passives the wake error was 1.09 to 1.13
-mV, with the loop crossing over at about 245 kHz, and the first_wake bench read 13.4 mV there
-(the same benches on the circuit at 0ceb100). The nulling
-nfet's body effect had taken the nulling resistor to several times 1/gm2 there. On the slow process
-with low passives the margin was 44.7 degrees (`make crossings` at 7b5e0db). The second stage now
-runs at 5 uA, the nulling resistor is scaled with it and has a pfet beside the nfet, and the Miller
-capacitor is reset in power-down (Design failures, section Third design: the first wake). The lowest
-margin is now on the fast process at 1.5 V and 85 C, at code 000.
-
-The layout still costs margin. At the earlier design's fast crossing, code 100, the extracted
-wiring capacitance took the margin from 54.1 to 46.5 degrees, and without the 244 fF on stage1 (the
-first stage's output) it was 58.6 degrees (`make crossings` at f979db0). The 2.25 pF that Magic
-puts between OUT and comp, beside the MIM units, cost 1.7 degrees on its own.
+In ngspice's view the wake errors at ss_low_cold fell from 0.47 to 0.51 mV to 0.08 to 0.12 mV, and
+at ss_high_hot from 0.19 to 0.28 mV to 0.02 to 0.05 mV. The 24-unit Miller capacitor cost 0.5
+degrees of margin on the fast process at 1.5 V and 85 C and 5.5 degrees on the slow process with
+low passives (Design
+failures, section Fourth design: the wake with the resistors' TC).
 
 ## Starts and wakes
 
 The waves bench (extra/waves.toml) starts the part in two ways at every sign-off corner and
-crossing, at codes 000 and 111. With first=0 it comes up from a 1 us supply ramp, and with first=1
-it comes up in power-down and is first woken at 40 us. Both runs then go down at 60 us and wake
-again at 100 us. The release is taken where KICKB rises, counted from the start of the ramp or from
-the fall of PD. VREF has settled once it stays within 1 % of its value at the end of its window,
-which for the first wake is 20 us after it and for the others 60 us. The figures come from
-`make waves` at commit d3f3f43, with the EA and the core extracted (the core's R1 strings joined)
-and the other blocks as schematics.
+crossing, at codes 000 and 111, in both views (the waves and waves_tc benches). With first=0 it
+comes up from a 1 us supply ramp, and with first=1 it comes up in power-down and is first woken at
+40 us. Both runs then go down at 60 us and wake again at 100 us. The release is taken where KICKB
+rises, counted from the start of the ramp or from the fall of PD. VREF has settled once it stays
+within 1 % of its value at the end of its window, which for the first wake is 20 us after it and for
+the others 60 us. Each logic net is read against half the supply at that instant. The figures come
+from `make waves` on the circuit of bcb200d, with the EA and the core extracted (the core's R1
+strings joined) and the other blocks as schematics. Each cell gives the release and the settling
+after it, in us.
 
-| corner | code | ramp start, release / settled (us) | first wake, release / settled (us) | later wake, release / settled (us) |
+| corner | code | ramp start, ngspice / TC | first wake, ngspice / TC | later wake, ngspice / TC |
 |---|---|---|---|---|
-| tt | 000 | 5.7 / 4.5 | 5.2 / 8.0 | 5.2 / 4.8 |
-| tt | 111 | 5.8 / 4.5 | 5.2 / 4.3 | 5.2 / 4.7 |
-| ss_cold | 000 | 10.0 / 7.2 | 9.7 / 6.7 | 9.6 / 6.7 |
-| ss_cold | 111 | 10.1 / 6.9 | 9.8 / 6.4 | 9.7 / 6.3 |
-| ff_hot | 000 | 5.0 / 5.5 | 4.4 / 7.3 | 4.4 / 6.9 |
-| ff_hot | 111 | 5.0 / 5.3 | 4.4 / 7.4 | 4.4 / 6.8 |
-| ff_high_cold | 000 | 4.0 / 3.8 | 3.0 / 5.1 | 3.0 / 4.6 |
-| ff_high_cold | 111 | 4.0 / 3.7 | 3.0 / 5.4 | 3.0 / 4.6 |
-| ss_high_hot | 000 | 6.7 / 3.2 | 5.8 / 10.8 | 5.8 / 10.5 |
-| ss_high_hot | 111 | 6.7 / 3.1 | 5.8 / 10.8 | 5.8 / 10.3 |
-| ff_low_hot | 000 | 8.3 / 9.1 | 8.1 / 8.3 | 8.1 / 8.3 |
-| ff_low_hot | 111 | 8.3 / 9.1 | 8.2 / 8.5 | 8.1 / 8.5 |
-| ff_passives_high | 000 | 5.9 / 5.5 | 4.0 / 4.6 | 4.0 / 4.3 |
-| ff_passives_high | 111 | 5.9 / 5.4 | 4.0 / 4.8 | 4.0 / 4.5 |
-| ss_passives_low | 000 | 10.7 / 4.3 | 10.3 / 1.7 | 10.2 / 2.2 |
-| ss_passives_low | 111 | 10.7 / 4.4 | 10.4 / 1.8 | 10.3 / 2.2 |
+| tt | 000 | 5.0, 3.4 / 5.0, 1.9 | 4.4, 4.5 / 4.4, 4.4 | 4.3, 4.2 / 4.4, 4.1 |
+| tt | 111 | 5.0, 3.5 / 5.0, 3.4 | 4.4, 4.3 / 4.4, 4.3 | 4.3, 4.1 / 4.4, 4.0 |
+| ss_cold | 000 | 8.6, 5.0 / 8.2, 7.2 | 8.2, 4.7 / 7.8, 7.6 | 8.1, 4.6 / 7.7, 7.2 |
+| ss_cold | 111 | 8.6, 4.9 / 8.2, 7.2 | 8.2, 4.7 / 7.8, 7.5 | 8.2, 4.6 / 7.7, 7.2 |
+| ff_hot | 000 | 4.3, 4.8 / 4.3, 4.4 | 3.8, 4.8 / 4.0, 4.2 | 3.8, 4.6 / 4.0, 4.1 |
+| ff_hot | 111 | 4.4, 4.7 / 4.3, 4.3 | 3.8, 4.8 / 4.0, 4.1 | 3.8, 4.6 / 4.0, 4.1 |
+| ff_high_cold | 000 | 3.5, 4.9 / 3.6, 5.4 | 2.5, 3.8 / 2.5, 4.1 | 2.5, 3.6 / 2.5, 4.0 |
+| ff_high_cold | 111 | 3.5, 4.5 / 3.6, 5.0 | 2.5, 3.7 / 2.5, 4.0 | 2.5, 3.6 / 2.5, 3.9 |
+| ss_high_hot | 000 | 5.9, 2.6 / 5.7, 5.6 | 5.0, 8.1 / 5.3, 5.1 | 5.0, 4.9 / 5.2, 4.7 |
+| ss_high_hot | 111 | 5.9, 3.9 / 5.7, 4.8 | 5.0, 8.1 / 5.3, 5.0 | 5.0, 4.9 / 5.2, 4.5 |
+| ff_low_hot | 000 | 7.0, 6.5 / 7.4, 6.5 | 6.9, 5.7 / 7.2, 6.0 | 6.8, 5.7 / 7.2, 6.1 |
+| ff_low_hot | 111 | 7.0, 6.1 / 7.4, 6.3 | 6.9, 5.3 / 7.2, 5.9 | 6.9, 5.4 / 7.2, 5.9 |
+| ff_passives_high | 000 | 5.3, 5.6 / 5.0, 3.8 | 3.4, 9.3 / 3.6, 5.1 | 3.4, 7.1 / 3.6, 3.9 |
+| ff_passives_high | 111 | 5.3, 5.5 / 5.0, 3.7 | 3.4, 9.8 / 3.6, 6.1 | 3.4, 7.8 / 3.6, 4.3 |
+| ss_passives_low | 000 | 9.2, 2.2 / 8.9, 4.5 | 8.8, 4.8 / 8.5, 4.6 | 8.7, 4.4 / 8.4, 4.5 |
+| ss_passives_low | 111 | 9.2, 4.4 / 8.9, 4.5 | 8.8, 5.0 / 8.6, 4.7 | 8.7, 4.8 / 8.4, 4.6 |
 
 The later wake is given from the ramp run. In the other run it releases at the same time.
 
-No start or wake chatters. Each of the 64 has one kick and one KICKB rise. The top-up acts once
-during the release hold in both wakes at ff_high_cold and ff_passives_high and in the first wake at
-tt, code 111. After a 1 us supply ramp VREF settles 3.1 to 9.1 us after the release, so every
-ramp start is a clean one. The latest release is at ss_passives_low, 10.7 us after the ramp, and
-at ss_cold it comes 10.0 to 10.1 us after it, 0.2 us later than with the schematic core.
+No start or wake chatters. Each of the 128 has one kick and one KICKB rise, and the top-up acts at
+most once in the release hold, where it brings the current to 1.5 times the release threshold. The
+latest release is 9.2 us after a ramp at ss_passives_low, and the slowest settling 9.8 us after the
+release, in ngspice's view of the first wake on the fast process with high passives (6.1 us in the
+TC view), so every start and wake is a clean one. The wakes at ss_high_hot, which took 10.3 to
+10.8 us before, now settle 4.5 to 8.1 us after the release. The first wake after a power-up in
+power-down releases within 0.2 us of a later wake.
 
-The wakes at ss_high_hot are not clean. The later wake there settles 10.3 to 10.5 us after the
-release and the first wake 10.8 us after it, past the 10 us of a clean start. With the schematic
-core (`make waves` at b603277) the later wake took 9.9 us and the first wake 10.7 to 10.8 us, so
-the first wake was already past it and the drawn core moved the later one over. Both are read
-well within 0.6 mV at 30 us, and the item is listed in signoff/pending.
-
-The first wake after a power-up in power-down releases within 0.12 us of a later wake. It settles
-within 0.9 us of it, except at tt, code 000, where it takes 8.0 us against 4.8 us, and is 1.2 mV
-above its final value at the end of its 20 us window. Its 30 us readings are the first_wake rows
-above and in CI.
-
-At ss_cold every start and wake creeps. VREF overshoots by about 20 mV after the release, comes
-back into the 1 % band and then falls with the filter's time constant, from about 4 mV high 20 us
-after a wake to within 0.5 mV about 30 us after it. The precharge leaves it that high when PC ends,
-with VG already settled. At ff_low_hot VREF comes up from below and is still about 1 mV low 20 us
-after a wake. There, and at ss_passives_low, the precharge window closes before KICKB rises or
-within 1 us after it, and VREF is brought up by the filter alone after the release.
-
-VG does not ring while PC is on. After KICKB rises it makes one damped swing and is steady about
-5 us later. The ramp start at ff_passives_high differs from the wakes. The kick takes VG about
-0.3 V below its final value before ARM clears, and VREF rises to about 1.19 V while PC is on (about
-0.80 V at ff_high_cold), where in every wake it stays below 0.66 V. The waveforms are in
-build/waves/code_000.png and code_111.png, with each start and wake on its own time scale in
-code_000_events.png and code_111_events.png.
+At ss_cold in the TC view the hand-over comes 7.7 to 7.8 us after PD falls and VREF is inside 1 %
+7.2 to 7.6 us later. At the hand-over VG sits 19 to 29 mV below its working level, because the
+top-up has taken the current just past it there, swings back to 4 mV above it, and is within 1 mV
+18 us after PD falls and within 0.1 mV 25 us after it (code 100, the first wake's deck outside the
+project with VG saved). PC ends 8 us after KICKB, with VREF 4 to 5 mV high, and the filter's 2.6 us
+time constant takes that down well before 30 us. What is left at 30 us is the loop's own tail, under
+0.1 mV on VG, which VREF carries at 2.7 times. The waveforms are in build/waves/code_000.png and
+code_111.png (ngspice's view) and code_000_tc.png and code_111_tc.png (TC view), with each start
+and wake on its own time scale in the files ending in _events.png.
