@@ -73,44 +73,56 @@ parked nodes. The benches feed the supply through 10 ohm.
 ## Wake-up
 
 When PD falls, the parks release, the start-up kicks the mirror on, and the precharge window (PC)
-opens within 0.1 us. During the window a copy of the output mirror, 4.1 times MP_O, drives
-VREF through R3/k. PC closes after 10.4 us at tt, 11.4 us at ss_cold and 9.8 us at ff_hot, and the
-filter then settles the last few millivolts on its own. VREF is read 30 us after PD falls.
+opens within 0.1 us. The start-up releases once a copy of the mirror current passes its VBE/R
+threshold, and during the release hold that follows its top-up brings the current to 1.5 times
+that threshold, close to the working current. KICKB then hands VG to the amplifier. During the
+window a copy of the output mirror, 4.1 times MP_O, drives VREF through R3/k, and the window ends a
+fixed time after KICKB rises, so that the loop has had time to settle wherever the start-up is
+slow. The filter then settles the last few millivolts on its own. VREF is read 30 us after PD falls.
 
-From a supply ramp with PD low, the start-up releases 4.0 to 10.5 us after the ramp at the corners
-and crossings, and VREF then settles within 1 % in 3.1 to 9.6 us. After a wake the release comes
-2.9 to 10.1 us after PD falls, and the first wake after a power-up in power-down releases and
-settles like a later one (`make waves` at b603277, extracted EA with schematic core). The startup
-row reads VREF 100 us after the ramp.
+At ss_cold the wake runs as below (first wake's deck at code 100, outside the project, with every
+poly body scaled by the kit's TC, circuit of bcb200d; over 16 dies with mismatch the figures moved
+by less than 0.2 us, and the landing's sigma was 1.8 mV):
+
+| event after PD falls | TC view | ngspice's view |
+|---|---|---|
+| release (ARM clears) | 4.5 us | 5.0 us |
+| KICKB rises | 7.8 us | 8.2 us |
+| PC ends | 15.8 us | 15.4 us |
+| VREF when PC ends | 4.5 mV above its final value | 5.1 mV above |
+| VG within 1 mV of its working level | 18 us | 18 us |
+| VG within 0.1 mV | 25 us | 25 us |
+| error 30 us after PD falls | 0.26 mV | 0.12 mV |
 
 The filter time constant is tau = (R3 + R_F)(C_F + C_load). `make filter-tau` drives the filter
 through a copy of R3 with a current step, with the 5 pF load and 30 fF of wiring, and reads tau as
-the time to 63.2 % (benches/filter_tau.sp, schematic filter). At ss_cold, with res and cap high, it
-reads 3.36 us (2.72 us at tt). ngspice gives res_xhigh_po no temperature coefficient. With the
-body's tc1 and tc2 from the kit's model card put back, R rises by about 12 % at -20 C and tau
-becomes 3.77 us, still under the specification's 4 us (`make filter-tau` at c1195d5).
+the time to 63.2 % (benches/filter_tau.sp, schematic filter, circuit of bcb200d):
 
-| figure | tt | ss_cold | ff_hot | limit | run |
-|---|---|---|---|---|---|
-| largest error from 30 us after PD falls, codes 000, 100 and 111 | 0.041 mV | 0.457 mV | 0.002 mV | at most 0.6 mV | CI |
-| the same after the first wake from a power-up in power-down | 0.033 mV | 0.499 mV | 0.002 mV | at most 0.6 mV (our row) | CI |
-| the same after PD pulses of 40 ns and 1 us | 0.029 mV | 0.451 mV | 0.001 mV | at most 0.6 mV (our row) | CI |
-| precharge window | 10.4 us | 11.4 us | 9.8 us | | window |
-| highest VREF during the window | 645 mV | 617 mV | 645 mV | | window |
+| view | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| as ngspice runs the kit | 1.89 us | 2.29 us | 1.52 us |
+| with the poly body's TC | 1.88 us | 2.57 us | 1.32 us |
+
+The specification asks for under 4 us. ngspice gives res_xhigh_po no temperature coefficient, and
+with the body's tc1 and tc2 from the kit's model card put back R rises by about 12 % at -20 C.
+
+What is left at 30 us is the loop's own settling, not the filter's. VREF moves 2.7 mV for every mV
+of VG, and VG is still a few tens of microvolts off then. The landing error when PC ends decays by
+a factor of about 250 before the reading.
+
+ON_TABLE
 
 The EA's Miller capacitor is emptied in every power-down and set near its running charge during
-the start-up's release hold, so a wake does not depend on what came before it. The first wake
-after a power-up, a wake after 40 us of power-down and a wake after a PD pulse of 40 ns or 1 us
-read within 0.05 mV of each other 30 us after PD falls.
+the start-up's release hold, so a wake does not depend on what came before it.
 
-Note that VREF overshoots by up to 45 mV during the window, 5 to 10 us after PD falls. The ADC
-must not use VREF before the reading time.
+Note that VREF overshoots during the window. The ADC must not use VREF before the reading time.
 
 ![VREF after PD falls](wake.png)
 
 VREF after PD falls at codes 000, 100 and 111 (the three curves lie on top of each other), above,
 and its distance from the final value, below, with the 0.6 mV band shaded and the 30 us reading
-time dashed. Run plots (`make plots`, commit b603277), extracted EA with schematic core.
+time dashed. Run plots (`make plots`, commit b603277), extracted EA with schematic core, before the
+wake was redesigned.
 
 ## Trim procedure
 
@@ -118,8 +130,8 @@ A part is trimmed once at test, at 1.8 V and 27 C. The trim pins must only chang
 high, because a pin at a mid level turns on a unit's switch and its park at once and ties the EA's
 input to VSS.
 
-1. Power the part up and wake it once (PD low, then high again). The codes and trim benches
-   read the codes in this order.
+1. Power the part up and wake it once (PD low, then high again). The codes bench reads the codes
+   in this order.
 2. Set PD high.
 3. Set the code on T2, T1 and T0.
 4. Set PD low.
@@ -127,6 +139,12 @@ input to VSS.
 6. Repeat steps 2 to 5 for each of the eight codes.
 7. Keep the code whose reading is nearest 0.600 V. If two codes are equally near, keep the lower
    one.
+
+The trim bench, which runs this search on 40 dies at tt and at ss_cold in CI, wakes each die once
+at code 000 as in step 1 and reads it 30 us later, and then reads every code at its operating
+point, solved from that wake's end state. On those 80 dies it keeps the same code as the steps
+above and reads within 0.02 mV of them (`make trim-check`, recorded in "The trim bench's readings,
+checked die by die").
 
 For example, a nominal part at tt reads 593.47, 595.11, 596.74, 598.35, 599.96, 601.55, 603.12 and
 604.69 mV at codes 000 to 111 (CI, codes bench), so code 100 is kept with an error of -0.04 mV.
