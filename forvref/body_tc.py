@@ -6,7 +6,7 @@ import pathlib
 import sys
 
 from forvref.bench import BenchError, compose, environment, figures, run
-from forvref.netlist import NetlistError, scale_bodies
+from forvref.netlist import NetlistError, write_scaled
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 # the body's TC as the kit's card gives it, about its tnom of 25 C
@@ -50,11 +50,8 @@ def main():
     env = environment("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP")
     folder = pathlib.Path(env["SIGNOFF_DIR"])
 
-    scaled, count = scale_bodies(pathlib.Path(env["SIGNOFF_NETLIST"]).read_text(), "restc")
-    if count == 0:
-        raise BenchError(f"no res_xhigh_po found in {env['SIGNOFF_NETLIST']}")
     netlist = folder / "cells_with_body_tc.spice"
-    netlist.write_text(scale_param(env["SIGNOFF_TEMP"]) + "\n" + scaled)
+    count = write_scaled(env["SIGNOFF_NETLIST"], netlist, scale_param(env["SIGNOFF_TEMP"]) + "\n")
 
     deck = compose(ROOT / args.deck, ROOT, env["SIGNOFF_HEADER"], netlist, deck_params(args.param))
     log = run(deck, folder, "body_tc")

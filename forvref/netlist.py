@@ -1,5 +1,6 @@
 """Edits of a cell netlist for what ngspice leaves out of the kit's res_xhigh_po."""
 
+import pathlib
 import re
 
 MODEL = "sky130_fd_pr__res_xhigh_po"
@@ -129,6 +130,18 @@ def scale_bodies(text, factor):
         out.append(line)
     _check_all_edited(lines, count, "the body scaling")
     return "\n".join(out) + "\n", count
+
+
+def write_scaled(source, target, head=""):
+    """Write the netlist at source to target with every body scaled by the parameter restc.
+
+    head goes first, for example the .param line that sets restc. Returns the count of bodies.
+    """
+    scaled, count = scale_bodies(pathlib.Path(source).read_text(), "restc")
+    if count == 0:
+        raise NetlistError(f"no res_xhigh_po found in {source}")
+    pathlib.Path(target).write_text(head + scaled)
+    return count
 
 
 def subcircuits(text):

@@ -6,7 +6,7 @@ import re
 import sys
 
 from forvref.bench import BenchError, compose, environment, run
-from forvref.netlist import NetlistError, scale_bodies
+from forvref.netlist import NetlistError, write_scaled
 from forvref.tc import TcInputError, box_tc_ppm, slope_ppm
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -61,11 +61,8 @@ def main():
     env = environment("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CODE")
     folder = pathlib.Path(env["SIGNOFF_DIR"])
 
-    scaled, count = scale_bodies(pathlib.Path(env["SIGNOFF_NETLIST"]).read_text(), "restc")
-    if count == 0:
-        raise BenchError(f"no res_xhigh_po found in {env['SIGNOFF_NETLIST']}")
     netlist = folder / "cells_with_body_scale.spice"
-    netlist.write_text(scaled)
+    count = write_scaled(env["SIGNOFF_NETLIST"], netlist)
 
     template = folder / "tc_template.sp"
     template.write_text(sweep(ROOT / "benches/tc.sp", temperatures))

@@ -1,6 +1,6 @@
 import pytest
 
-from forvref.netlist import NetlistError, inject_noise, resistance, scale_bodies, subcircuits
+from forvref.netlist import NetlistError, inject_noise, resistance, scale_bodies, subcircuits, write_scaled
 
 CELL = """.subckt demo a b VSS
 xr1 a mid VSS sky130_fd_pr__res_xhigh_po w=1.41 l=35 ; 52 kohm
@@ -121,3 +121,19 @@ def test_a_body_that_no_edit_reaches_fails(edit):
     text = FIXED.replace(".ends", "X5 b VSS VSS sky130_fd_pr__res_high_po_0p35 l=10\n.ends")
     with pytest.raises(NetlistError, match="reached 3 of 4 poly resistor bodies; not edited: X5"):
         edit(text)
+
+
+def test_write_scaled_puts_the_head_first(tmp_path):
+    source, target = tmp_path / "cells.spice", tmp_path / "scaled.spice"
+    source.write_text(FIXED)
+    assert write_scaled(source, target, ".param restc=1.1\n") == 3
+    lines = target.read_text().splitlines()
+    assert lines[0] == ".param restc=1.1"
+    assert "X4 b VSS VSS sky130_fd_pr__res_xhigh_po_1p41 l={26.9408*restc+0.0592}" in lines
+
+
+def test_write_scaled_without_a_body_fails(tmp_path):
+    source = tmp_path / "cells.spice"
+    source.write_text(".subckt demo a b VSS\nxm1 a b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n")
+    with pytest.raises(NetlistError, match="no res_xhigh_po found"):
+        write_scaled(source, tmp_path / "scaled.spice")

@@ -110,7 +110,19 @@ What is left at 30 us is the loop's own settling, not the filter's. VREF moves 2
 of VG, and VG is still a few tens of microvolts off then. The landing error when PC ends decays by
 a factor of about 250 before the reading.
 
-ON_TABLE
+| figure | tt | ss_cold | ff_hot | limit | run |
+|---|---|---|---|---|---|
+| largest error from 30 us after PD falls, codes 000, 100 and 111 | 0.001 mV | 0.103 mV | 0.003 mV | at most 0.6 mV | CI |
+| the same with the poly body's TC | 0.001 mV | 0.215 mV | 0.002 mV | at most 0.6 mV (our row) | CI |
+| the same after the first wake from a power-up in power-down | 0.001 mV | 0.119 mV | 0.003 mV | at most 0.6 mV (our row) | CI |
+| the same with the poly body's TC | 0.001 mV | 0.261 mV | 0.002 mV | at most 0.6 mV (our row) | CI |
+| the same after PD pulses of 40 ns and 1 us | 0.001 mV | 0.082 mV | 0.003 mV | at most 0.6 mV (our row) | CI |
+| the same with the poly body's TC | 0.001 mV | 0.173 mV | 0.002 mV | at most 0.6 mV (our row) | CI |
+| worst of 40 dies at -20 C, later wake and first wake | | 0.124 and 0.149 mV | | at most 0.6 mV each (our rows) | CI |
+| the same with the poly body's TC | | 0.299 and 0.342 mV | | at most 0.6 mV each (our rows) | CI |
+
+Here CI is the `.ci/run` on a clean clone at a409598 (circuit of bcb200d), with the EA and the core
+extracted.
 
 The EA's Miller capacitor is emptied in every power-down and set near its running charge during
 the start-up's release hold, so a wake does not depend on what came before it.
@@ -121,8 +133,8 @@ Note that VREF overshoots during the window. The ADC must not use VREF before th
 
 VREF after PD falls at codes 000, 100 and 111 (the three curves lie on top of each other), above,
 and its distance from the final value, below, with the 0.6 mV band shaded and the 30 us reading
-time dashed. Run plots (`make plots`, commit b603277), extracted EA with schematic core, before the
-wake was redesigned.
+time dashed. From the wake bench at the three corners and scripts/plot_wake.py on the circuit of
+bcb200d, with the EA and the core extracted.
 
 ## Trim procedure
 

@@ -556,6 +556,31 @@ EA's KICKB switch between comp and the load node there). That is the circuit's o
 trim procedure fixes the wakes, so the run stays past 25 minutes on this machine and is listed in
 signoff/pending.
 
+## Run time: the trim bench's readings
+
+The wake rows with the TC and on the start bench's 40 dies added 36 wake decks and 40 start decks
+to CI, so the trim bench, the largest share of the run, was cut. Each of its 80 codes decks woke
+the part nine times and took about 92 s of CPU on this machine. The bench now wakes each die once at
+code 000 (benches/trim_wake.sp), reads that wake as the tester does, and solves every code as an
+operating point (benches/trim_codes.sp). Each attempt below ran on 4 dies at tt and 4 at ss_cold:
+
+1. Nodesets on VG, VA, VB, VRO and VREF only: at the nominal die every code reached the running
+   state, but a guess with Q2's emitter added and VA 40 mV below VB sent six of eight codes to the
+   zero-current state (VREF at 3 uV).
+2. Nodesets on every node of the woken end state, read from the wake's raw file as the model bench
+   does: six of eight dies had at least one code in the zero-current state. With reltol at 1e-6
+   for the operating points, code 010 of a die at tt also came back with VDD at 0.6 uV, a point
+   that had not converged, so the readings use 1e-5.
+3. Kept: the same without the trim pins' nets and the CAT units' gates, which change with the code.
+   All 8 dies, and then all 80 of CI's, reached the running state at every code. The bench now
+   fails a die whose operating point shows the start-up kicking, VA and VB more than 5 mV apart,
+   VDD off its value, VREF more than 20 mV from the woken reading, or code 000 more than 0.6 mV
+   from it, so that none of these states can pass as a reading.
+
+On CI's 80 dies the operating points read within 0.02 mV of the nine-wake deck and keep the same
+codes ("The trim bench's readings, checked die by die"). The bench took 25.5 CPU-minutes on this
+machine (`make cpu-minutes` on the circuit of bcb200d).
+
 ## Open
 
 - **Output noise.** The noise bench reads 112.8 to 140.5 uVrms over the corners on the extracted
